@@ -1,0 +1,46 @@
+* system: the whole circuit from a supply ramp, a 200 Hz tone through code steps
+.include ../circuits/astmic.sp
+.options method=gear reltol=1e-4
+
+xdut vdd 0 vdl iref vcm inp vcm out test code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 clk rst_n test_en test_sel astmic
+
+* supplies ramp, vdd first
+Vvdd vdd 0 pwl(0 0 50u {vdd})
+Vvdl vdl 0 pwl(0 0 60u 0 80u {vdl})
+Vvcm vcm 0 pwl(0 0 50u {vdd/2})
+Iref vdd iref 0.25u
+
+* tone, source and loads
+Vsource src vcm dc 0 sin(0 20m 200)
+Rsource src inp 2.2k
+Cout out 0 5p
+Ctest test 0 10p
+
+* logic pins: normal mode, code steps
+Vclk clk 0 0
+Vreset rst_n 0 pwl(0 0 90u 0 90.002u {vdl})
+Vtest_en test_en 0 0
+Vtest_sel test_sel 0 0
+Vcode0 code0 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl})
+Vcode1 code1 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0 41m 0 41.000002m {vdl})
+Vcode2 code2 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl})
+Vcode3 code3 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0 41m 0 41.000002m {vdl})
+Vcode4 code4 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl})
+Vcode5 code5 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0 41m 0 41.000002m {vdl})
+Vcode6 code6 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl})
+Vcode7 code7 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0 41m 0 41.000002m {vdl})
+Vcode8 code8 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 41m {vdl} 41.000002m 0)
+Vcode9 code9 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0)
+Vcode10 code10 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 41m {vdl} 41.000002m 0)
+Vcode11 code11 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0)
+Vcode12 code12 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 41m {vdl} 41.000002m 0)
+Vcode13 code13 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0)
+Vcode14 code14 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 25m {vdl} 25.000002m 0 30m 0 30.000002m {vdl} 41m {vdl} 41.000002m 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5u 47m 0 20u
+wrdata system.txt v(out) v(src) v(vdd) v(vdl) i(vvdd) i(vvdl)
+.endc
+.end

@@ -1,0 +1,55 @@
+* astmic
+.include dda.sp
+.include idac.sp
+.include rdac.sp
+.include lshift.sp
+.include lshift_bank.sp
+.include testmux.sp
+.include ../build/sequencer.spice
+
+.subckt astmic vdd vss vdl iref vcm inp inn out test code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 clk rst_n test_en test_sel
+
+* code and test selects
+xsequencer vdl vss clk rst_n test_en test_sel code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 sequencer
+xshift vdd vdl vss a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 lshift_bank
+
+* bias and amplifier
+xidac vss iref ibias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 idac
+xdda vdd vss inp inn fb vcm out ibias itest dda
+xrdac vdd vss out fb vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 rdac
+xmux vdd vss out itest test t15 tb15 t16 tb16 testmux
+
+* wire loads
+XCwire_itest itest vss cparasitic c=40f
+XCwire_t0 t0 vss cparasitic c=40f
+XCwire_t1 t1 vss cparasitic c=40f
+XCwire_t2 t2 vss cparasitic c=40f
+XCwire_t3 t3 vss cparasitic c=40f
+XCwire_t4 t4 vss cparasitic c=40f
+XCwire_t5 t5 vss cparasitic c=40f
+XCwire_t6 t6 vss cparasitic c=40f
+XCwire_t7 t7 vss cparasitic c=40f
+XCwire_t8 t8 vss cparasitic c=40f
+XCwire_t9 t9 vss cparasitic c=40f
+XCwire_t10 t10 vss cparasitic c=40f
+XCwire_t11 t11 vss cparasitic c=40f
+XCwire_t12 t12 vss cparasitic c=40f
+XCwire_t13 t13 vss cparasitic c=40f
+XCwire_t14 t14 vss cparasitic c=40f
+XCwire_tb0 tb0 vss cparasitic c=40f
+XCwire_tb1 tb1 vss cparasitic c=40f
+XCwire_tb2 tb2 vss cparasitic c=40f
+XCwire_tb3 tb3 vss cparasitic c=40f
+XCwire_tb4 tb4 vss cparasitic c=40f
+XCwire_tb5 tb5 vss cparasitic c=40f
+XCwire_tb6 tb6 vss cparasitic c=40f
+XCwire_tb7 tb7 vss cparasitic c=40f
+XCwire_tb8 tb8 vss cparasitic c=40f
+XCwire_tb9 tb9 vss cparasitic c=40f
+XCwire_tb10 tb10 vss cparasitic c=40f
+XCwire_tb11 tb11 vss cparasitic c=40f
+XCwire_tb12 tb12 vss cparasitic c=40f
+XCwire_tb13 tb13 vss cparasitic c=40f
+XCwire_tb14 tb14 vss cparasitic c=40f
+
+.ends astmic

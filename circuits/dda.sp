@@ -1,0 +1,46 @@
+* dda
+.subckt dda vdd vss inp inn fbp fbn out ibias itest
+
+* bias master and replica
+Xmaster ibias ibias vdd vdd sg13_hv_pmos w=100u l=5u ng=10 ; 4 uA at top code, moderate inversion for output headroom
+Xreplica itest ibias vdd vdd sg13_hv_pmos w=100u l=5u ng=10 ; copy of master, same size for the readout ratio
+
+* tails and output load
+Xtail1 tail1 ibias vdd vdd sg13_hv_pmos w=250u l=5u ng=25 ; 2.5x master
+Xtail2 tail2 ibias vdd vdd sg13_hv_pmos w=250u l=5u ng=25 ; 2.5x master
+Xload out ibias vdd vdd sg13_hv_pmos w=400u l=5u ng=40 ; 4x master, saturated at 2.63 V out and 3.0 V
+
+* input quad
+Xinp x inp tail1 tail1 sg13_hv_pmos w=200u l=5u ng=20 ; 1000 um2 for offset, ic 1.3 at top code
+Xfbp mirror fbp tail1 tail1 sg13_hv_pmos w=200u l=5u ng=20 ; same as inp
+Xinn mirror inn tail2 tail2 sg13_hv_pmos w=200u l=5u ng=20 ; same as inp
+Xfbn x fbn tail2 tail2 sg13_hv_pmos w=200u l=5u ng=20 ; same as inp
+
+* mirror load
+Xmirror mirror mirror vss vss sg13_hv_nmos w=150u l=10u ng=15 ; longer than the quad for offset and flicker
+Xmirrorout x mirror vss vss sg13_hv_nmos w=150u l=10u ng=15 ; matches mirror
+
+* second stage
+Xdrive out x vss vss sg13_hv_nmos w=48u l=2u ng=6 ; same current density as mirror, sets x at mirror vgs
+Xnull x zgate xc vss sg13_hv_nmos w=8u l=4u ng=1 ; triode, about 3/gm of drive
+Xcc xc out cap_cmim w=100u l=100u ; 15 pF, crossover near 0.8 MHz at top code
+
+* nulling bias
+* The series resistor of the Miller branch is a triode device whose gate sits one diode drop
+* above a copy of the drive gate voltage. Its resistance then follows 1/gm of the drive from
+* code to code, which keeps the compensation zero in the left half plane as the bias scales.
+Xnullsource zgate ibias vdd vdd sg13_hv_pmos w=50u l=5u ng=5 ; 0.5x master
+Xnulltop zgate zgate zsource vss sg13_hv_nmos w=2u l=4u ng=1 ; sets null vgs, quarter of null w/l
+Xnullbottom zsource zsource vss vss sg13_hv_nmos w=6u l=2u ng=1 ; same current density as drive
+
+* estimated wire loads
+XCwire_x x vss cparasitic c=50f
+XCwire_xc xc vss cparasitic c=30f
+XCwire_mirror mirror vss cparasitic c=50f
+XCwire_out out vss cparasitic c=50f
+XCwire_fbp fbp vss cparasitic c=30f
+XCwire_inp inp vss cparasitic c=30f
+XCwire_tail1 tail1 vss cparasitic c=30f
+XCwire_tail2 tail2 vss cparasitic c=30f
+XCwire_ibias ibias vss cparasitic c=50f
+.ends dda

@@ -1,0 +1,5 @@
+import sys
+
+from .benches import main
+
+sys.exit(main())

@@ -1,0 +1,161 @@
+"""The figures of each testbench, from the tables that its deck writes in its run folder."""
+
+import argparse
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import dac, loop, noise, tone
+from .waves import MeasurementError, column, figure, read_table
+
+CODES = range(16)
+TOP = 15
+
+
+def _tables(folder, stem):
+    """One table a code, all 16 of them."""
+    return [read_table(Path(folder) / f"{stem}_{code}.txt") for code in CODES]
+
+
+def _closed_loop(table, where):
+    return column(table, "frequency", where).real, column(table, "v(out)", where) / column(table, "v(src)", where)
+
+
+def gain(folder, **_):
+    lines, gains = [], []
+    for code, table in enumerate(_tables(folder, "gain")):
+        frequency, response = _closed_loop(table, f"gain_{code}")
+        gains.append(loop.at_frequency(frequency, loop.db(response), 20.0))
+        lines.append(figure(f"f3db_hz_code{code}", loop.corner_frequency(frequency, response, 20.0)))
+    return [figure("gain_min_db", min(gains)), figure("gain_max_db", max(gains)), *lines]
+
+
+def noise_figures(folder, signal_vrms=80e-3, **_):
+    gains, spectra = _tables(folder, "gain"), _tables(folder, "noise")
+    totals = []
+    for code in CODES:
+        frequency, response = _closed_loop(gains[code], f"gain_{code}")
+        top = loop.corner_frequency(frequency, response, 20.0)
+        where = f"noise_{code}"
+        totals.append(noise.integrated(column(spectra[code], "frequency", where), column(spectra[code], "inoise_spectrum", where), 20.0, top))
+    spectrum = spectra[TOP]
+    top_noise = noise.integrated(column(spectrum, "frequency", "noise_15"), column(spectrum, "inoise_spectrum", "noise_15"), 20.0, 4000.0)
+    return [figure("noise_uvrms", top_noise * 1e6),
+            figure("noise_spread_db", 20 * math.log10(max(totals) / min(totals))),
+            figure("dynamic_range_db", 20 * math.log10(signal_vrms / top_noise)),
+            *(figure(f"noise_own_band_uvrms_code{code}", value * 1e6) for code, value in enumerate(totals))]
+
+
+def thd(folder, frequency=1e3, periods=4, stem="thd", **_):
+    table = read_table(Path(folder) / f"{stem}.txt")
+    return [figure("thd_pct", tone.thd(column(table, "time", stem), column(table, "v(out)", stem), frequency, periods))]
+
+
+def stability(folder, **_):
+    """Worst margin over codes and both loads; the test-pin load must read the lower margin."""
+    worst = {}
+    for load in ("out", "test"):
+        margins = []
+        for code in CODES:
+            stem = f"loop_{load}_{code}"
+            voltage = read_table(Path(folder) / f"{stem}_v.txt")
+            current = read_table(Path(folder) / f"{stem}_i.txt")
+            frequency = column(voltage, "frequency", stem).real
+            tv = -column(voltage, "v(amp)", stem) / column(voltage, "v(out)", stem)
+            injected = column(current, "i(vinject)", stem)
+            ti = injected / (1 - injected)
+            margins.append(loop.phase_margin(frequency, loop.double_injection(tv, ti)))
+        worst[load] = margins
+    lines = [figure("phase_margin_deg", min(min(margins) for margins in worst.values()))]
+    for load, margins in worst.items():
+        lines += [figure(f"pm_{load}_top_deg", margins[TOP]), figure(f"pm_{load}_bottom_deg", margins[0]), figure(f"pm_{load}_worst_deg", min(margins))]
+    lines.append(figure("test_pin_lowers_margin", float(all(test < plain for test, plain in zip(worst["test"], worst["out"])))))
+    return lines
+
+
+def _window_means(time, value, starts, length):
+    return [float(np.mean(tone.uniform(time, value, start, start + length, 200)[1])) for start in starts]
+
+
+def dac_readout(folder, start, period, settle=0.8, **_):
+    """Current into the test pin at the end of each of the 16 clock periods, code 0 first."""
+    table = read_table(Path(folder) / "dac.txt")
+    time, current = column(table, "time", "dac"), column(table, "i(vtester)", "dac")
+    currents = _window_means(time, current, [start + code * period + settle * period for code in CODES], (1 - settle) * 0.9 * period)
+    error, code = dac.worst_ratio_error(currents)
+    return [figure("ratio_error_pct", error), figure("worst_code", code),
+            *(figure(f"itest_na_code{code}", value * 1e9) for code, value in enumerate(currents))]
+
+
+def system(folder, tone_hz, top_start, bottom_start, span, steps, bubble_start, thermometer_start, **_):
+    """Tone gain and power at the top code, the bottom-code current ratio, step excursions and the bubbled code."""
+    table = read_table(Path(folder) / "system.txt")
+    time, out, source = (column(table, name, "system") for name in ("time", "v(out)", "v(src)"))
+    supply, logic = column(table, "v(vdd)", "system"), column(table, "v(vdl)", "system")
+    analog, digital = -column(table, "i(vvdd)", "system"), -column(table, "i(vvdl)", "system")
+
+    def mean(values, start):
+        return _window_means(time, values, [start], span)[0]
+
+    out_peak, out_phase = tone.amplitude(time, out, tone_hz, top_start, top_start + span)
+    in_peak, in_phase = tone.amplitude(time, source, tone_hz, top_start, top_start + span)
+    top_current, bottom_current = mean(analog, top_start), mean(analog, bottom_start)
+    power = mean(supply * analog, top_start) + mean(logic * digital, top_start)
+    lines = [figure("gain_db", 20 * math.log10(out_peak / in_peak)),
+             figure("power_uw", power * 1e6),
+             figure("current_ratio", bottom_current / top_current),
+             figure("top_current_ua", top_current * 1e6),
+             figure("bottom_current_ua", bottom_current * 1e6)]
+    glitches = [step_excursion(time, out, tone_hz, when, span) * 1e3 for _, when in steps]
+    lines += [figure(f"step_glitch_mv_{name}", glitch) for (name, _), glitch in zip(steps, glitches)]
+    lines.append(figure("step_glitch_mv", max(glitches)))
+    bubble, thermometer = mean(analog, bubble_start), mean(analog, thermometer_start)
+    lines.append(figure("bubble_current_error_pct", 100 * (bubble / thermometer - 1)))
+    return lines
+
+
+def step_excursion(time, out, tone_hz, when, span, window=0.5e-3):
+    """Peak of out less the tone fitted after settling, over the window that follows a code step."""
+    settled = when + span / 2
+    peak, phase = tone.amplitude(time, out, tone_hz, settled, settled + span / 2)
+    offset = float(np.mean(tone.uniform(time, out - tone.fitted(time, tone_hz, peak, phase), settled, settled + span / 2, 400)[1]))
+    grid, wave = tone.uniform(time, out, when, when + window, 2000)
+    return float(np.max(np.abs(wave - tone.fitted(grid, tone_hz, peak, phase, offset))))
+
+
+def _quantity(text):
+    """A number with an optional SPICE scale suffix (1k, 100u, 5m)."""
+    scale = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1:] in scale else float(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure", description="Print a bench's figures from its run folder.")
+    parser.add_argument("bench", choices=["gain", "noise", "thd", "stability", "dac", "system"])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--frequency", type=_quantity, default=1e3, help="tone frequency, Hz")
+    parser.add_argument("--periods", type=int, default=4)
+    parser.add_argument("--stem", default="thd")
+    parser.add_argument("--start", type=_quantity, help="dac: first window start, s")
+    parser.add_argument("--period", type=_quantity, help="dac: clock period, s")
+    parser.add_argument("--timeline", help="system: top,bottom,span,step0to15,step14to15,bubble,thermometer in seconds")
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "dac":
+            if args.start is None or args.period is None:
+                raise MeasurementError("dac needs --start and --period")
+            lines = dac_readout(args.folder, args.start, args.period)
+        elif args.bench == "system":
+            if not args.timeline:
+                raise MeasurementError("system needs --timeline")
+            top, bottom, span, full, last, bubble, thermometer = map(_quantity, args.timeline.split(","))
+            lines = system(args.folder, args.frequency, top, bottom, span, [("0to15", full), ("14to15", last)], bubble, thermometer)
+        else:
+            lines = {"gain": gain, "noise": noise_figures, "thd": thd, "stability": stability}[args.bench](
+                args.folder, frequency=args.frequency, periods=args.periods, stem=args.stem)
+    except (MeasurementError, ValueError) as error:
+        parser.exit(1, f"Error: {args.bench}: {error}\n")
+    print("\n".join(lines))
+    return 0

@@ -1,0 +1,64 @@
+# astmic
+
+astmic is a microphone preamplifier for the audio input of a low-power headset radio on IHP SG13G2. A two-stage differential difference amplifier (DDA) is wired as a non-inverting amplifier with 20 dB of gain. Its bias current and its feedback resistors are scaled together by a 16-level thermometer code from the radio's DSP, so the loop gain, the phase margin and the distortion stay put while the supply current and the closed-loop bandwidth follow the code over 12:1, from about 4 kHz at the top code to about 330 Hz at the bottom code. The technique follows the adaptive-power microphone preamplifier of the references (Section II for the gain equations, Section III for the two DACs).
+
+```
+             vdl domain                      vdd domain
+  code0..14 +-----------+  a0..a16  +-------------+  t, tb   +--------+ ibias +----------------+
+ ---------->| sequencer |---------->| lshift_bank |--------->|  idac  |------>|                |
+ clk, rst_n |  (cells)  |           |  17 x lshift|--+       +--------+       |      dda       |---+--> out
+ test_en    +-----------+           +-------------+  |            ^ iref     |  inp  fbp      |   |
+ test_sel                                            |                       |  inn  fbn      |   |
+                                                     |       +--------+  fb  +----------------+   |
+                                                     +------>|  rdac  |<-----------------------------+
+                                                     |       | RS RF CF|  vcm                      |
+                                                     |       +--------+                           |
+                                                     |       +---------+  itest (replica)         |
+                                                     +------>| testmux |<----------------------------+
+                                                             +---------+---> test
+```
+
+For code k (the number of ones on code0 to code14) the bias current is I(k) = I15 12^((k-15)/15), with 40 uA at the top code, and RS and RF scale as 12^((15-k)/15) from 100 kohm and 900 kohm at the top code. CF (44 pF) across RF sets the bandwidth.
+
+## Results
+
+Figures are from the transistor schematics with estimated wire loads, run by `signoff run signoff/astmic.toml` (the run named in each column). Limits are the specification's.
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Domain | Function |
+|---|---|---|
+| vdd, vss | 3.0 V to 3.6 V | Analog supply and ground |
+| vdl | 1.08 V to 1.32 V | Logic supply |
+| iref | vdd | Reference current, 0.25 uA into an NMOS diode |
+| vcm | vdd | Common-mode reference at vdd/2 |
+| inp, inn | vdd | Microphone input and its return (inn on vcm in single-ended use) |
+| out | vdd | Output, for a 5 pF sampling load |
+| test | vdd | Test pin, 10 pF of pad and tester |
+| code0 to code14 | vdl | Bandwidth code, any 15-bit word (its ones count is used) |
+| clk, rst_n, test_en, test_sel | vdl | Tester clock, reset (low active), test mode, bias (0) or output (1) onto test |
+
+In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, and test_sel puts either a replica of the DDA bias current (read by a tester held at vdd/2) or the output onto the test pin.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| circuits/ | One subcircuit a block: dda, idac, rdac, lshift, lshift_bank, testmux, and astmic wiring them |
+| rtl/sequencer.sv | Sequencer, synthesised by `make` into build/sequencer.spice of sg13g2 cells |
+| benches/ | ngspice testbenches, one a figure group |
+| measure/ | Python measurements that the testbenches call (tone fits, THD, noise integration, loop gain, DAC ratios) |
+| signoff/ | Sign-off configuration, the specification's limits and the pending list |
+| doc/ | Design review table and design notes |
+
+## Use
+
+`make demo` runs the whole circuit at the typical corner and prints the gain at 1 kHz and the supply current for each of the 16 codes.
+
+`make test` is the test command. It builds the sequencer netlist, runs the Python tests, runs `signoff run signoff/astmic.toml` at the three corners, prints signoff/pending, and fails on SIGNOFF FAIL. It takes about 30 minutes on 8 cores. `.ci/run` installs what it needs and calls it.
+
+`make sim BENCH=gain CORNER=slow_cold` runs one testbench at one corner.
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with NumPy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which holds each row and part that isn't met or built yet, with its reason.
