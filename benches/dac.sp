@@ -1,6 +1,17 @@
-* dac: bias readout through the test mux while the sequencer steps the 16 codes
+* dac: bias readout through the test mux at each of the 16 codes of the test counter
 .include ../circuits/astmic.sp
+.param code=0
 .options method=gear reltol=1e-4
+
+* The counter is preset to each code by initial conditions on its four flip-flops (Q and
+* the slave latch node net5 of the kit's dfrbpq cell) and the clock is held low. ngspice
+* can't clock these cells here: it stops with 'timestep too small' at a clock edge, or runs
+* on with a miscounted counter (see the design notes on sequencer transients). Counting
+* itself is left to the sequencer's logic bench.
+.ic v(xdut.xsequencer.count0)={vdl*(floor(code/1)-2*floor(code/2))} v(xdut.xsequencer.xcount0_reg.net5)={vdl*(floor(code/1)-2*floor(code/2))}
+.ic v(xdut.xsequencer.count1)={vdl*(floor(code/2)-2*floor(code/4))} v(xdut.xsequencer.xcount1_reg.net5)={vdl*(floor(code/2)-2*floor(code/4))}
+.ic v(xdut.xsequencer.count2)={vdl*(floor(code/4)-2*floor(code/8))} v(xdut.xsequencer.xcount2_reg.net5)={vdl*(floor(code/4)-2*floor(code/8))}
+.ic v(xdut.xsequencer.count3)={vdl*(floor(code/8)-2*floor(code/16))} v(xdut.xsequencer.xcount3_reg.net5)={vdl*(floor(code/8)-2*floor(code/16))}
 
 xdut vdd 0 vdl iref vcm inp vcm out test code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 clk rst_n test_en test_sel astmic
 
@@ -15,9 +26,9 @@ Cout out 0 5p
 Ctest test 0 10p
 Vtester test 0 {vdd/2}
 
-* test mode, bias readout, one code a 100 us clock period
-Vclk clk 0 pulse(0 {vdl} 100u 2n 2n 50u 100u)
-Vreset rst_n 0 pwl(0 0 10u 0 10.002u {vdl})
+* test mode, bias readout, the counter held at the preset code
+Vclk clk 0 0
+Vreset rst_n 0 {vdl}
 Vtest_en test_en 0 {vdl}
 Vtest_sel test_sel 0 0
 Vcode0 code0 0 0
@@ -39,7 +50,14 @@ Vcode14 code14 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 1600u 0 2u
-wrdata dac.txt i(vtester)
+let code = 0
+while code < 16
+  alterparam code = $&code
+  reset
+  tran 1u 60u 0 2u
+  set table = dac_{$&code}.txt
+  wrdata $table i(vtester)
+  let code = code + 1
+end
 .endc
 .end

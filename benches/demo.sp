@@ -1,4 +1,4 @@
-* demo: gain at 1 kHz and supply current at each of the 16 codes
+* demo: gain at 20 Hz and 1 kHz and supply current at each of the 16 codes
 .include ../circuits/astmic.sp
 .param code=15
 .options method=gear reltol=1e-4
@@ -17,7 +17,9 @@ Ctest test 0 10p
 
 * logic pins in normal mode
 Vclk clk 0 0
-Vreset rst_n 0 {vdl}
+* reset held: the test counter, unused in normal mode, gets one defined state, which the
+* operating point needs at fast_hot
+Vreset rst_n 0 0
 Vtest_en test_en 0 0
 Vtest_sel test_sel 0 0
 Vcode0 code0 0 {vdl*(code>0)}
@@ -44,9 +46,14 @@ while code < 16
   tran 1u 300u 0 2u
   meas tran supply avg i(vvdd) from=250u to=300u
   let supply_ua = -1e6 * supply
+  set supply_text = "$&supply_ua"
+  ac lin 1 20 20
+  let gain_db = db(v(out) / v(src))
+  set gain_20_text = "$&gain_db"
   ac lin 1 1k 1k
   let gain_db = db(v(out) / v(src))
-  echo "code $&code: gain_db_1khz = $&gain_db[0] supply_ua = $&supply_ua"
+  set gain_1k_text = "$&gain_db"
+  echo "code $&code: gain_db_20hz = $gain_20_text gain_db_1khz = $gain_1k_text supply_ua = $supply_text"
   let code = code + 1
 end
 .endc

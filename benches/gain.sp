@@ -17,7 +17,9 @@ Vsource src vcm dc 0 ac 1
 
 * logic pins in normal mode
 Vclk clk 0 0
-Vreset rst_n 0 {vdl}
+* reset held: the test counter, unused in normal mode, gets one defined state, which the
+* operating point of every code needs at fast_hot
+Vreset rst_n 0 0
 Vtest_en test_en 0 0
 Vtest_sel test_sel 0 0
 Vcode0 code0 0 {vdl*(code>0)}

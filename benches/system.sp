@@ -1,6 +1,9 @@
 * system: the whole circuit from a supply ramp, a 200 Hz tone through code steps
 .include ../circuits/astmic.sp
-.options method=gear reltol=1e-4
+* Tighter node and current tolerances, time grids of 0.1 us across the vdl ramp, the reset
+* and the code steps, and 0.1 ns code edges: with other settings ngspice stops with
+* 'timestep too small' on the logic cells (see the design notes on sequencer transients).
+.options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14
 
 xdut vdd 0 vdl iref vcm inp vcm out test code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 clk rst_n test_en test_sel astmic
 
@@ -10,32 +13,51 @@ Vvdl vdl 0 pwl(0 0 60u 0 80u {vdl})
 Vvcm vcm 0 pwl(0 0 50u {vdd/2})
 Iref vdd iref 0.25u
 
+* time grids only, connected to nothing else: a time point at least every 0.1 us from 50 us
+* to 130 us (vdl ramp and reset) and over 4 us around each code step
+Vgrid grid 0 pulse(0 1 50u 0.1u 0.1u 0.1u 0.4u 200)
+Rgrid grid 0 1g
+Vgrid_e1 grid_e1 0 pulse(0 1 0.098m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e1 grid_e1 0 1g
+Vgrid_e2 grid_e2 0 pulse(0 1 9.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e2 grid_e2 0 1g
+Vgrid_e3 grid_e3 0 pulse(0 1 19.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e3 grid_e3 0 1g
+Vgrid_e4 grid_e4 0 pulse(0 1 24.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e4 grid_e4 0 1g
+Vgrid_e5 grid_e5 0 pulse(0 1 29.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e5 grid_e5 0 1g
+Vgrid_e6 grid_e6 0 pulse(0 1 34.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e6 grid_e6 0 1g
+Vgrid_e7 grid_e7 0 pulse(0 1 40.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e7 grid_e7 0 1g
+
 * tone, source and loads
 Vsource src vcm dc 0 sin(0 20m 200)
 Rsource src inp 2.2k
 Cout out 0 5p
 Ctest test 0 10p
 
-* logic pins: normal mode, code steps
+* logic pins: normal mode, code steps with 0.1 ns edges
 Vclk clk 0 0
 Vreset rst_n 0 pwl(0 0 90u 0 90.002u {vdl})
 Vtest_en test_en 0 0
 Vtest_sel test_sel 0 0
-Vcode0 code0 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl})
-Vcode1 code1 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0 41m 0 41.000002m {vdl})
-Vcode2 code2 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl})
-Vcode3 code3 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0 41m 0 41.000002m {vdl})
-Vcode4 code4 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl})
-Vcode5 code5 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0 41m 0 41.000002m {vdl})
-Vcode6 code6 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl})
-Vcode7 code7 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0 41m 0 41.000002m {vdl})
-Vcode8 code8 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 41m {vdl} 41.000002m 0)
-Vcode9 code9 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0)
-Vcode10 code10 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 41m {vdl} 41.000002m 0)
-Vcode11 code11 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0)
-Vcode12 code12 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 41m {vdl} 41.000002m 0)
-Vcode13 code13 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 35m {vdl} 35.000002m 0)
-Vcode14 code14 0 pwl(0 0 0.1m 0 0.100002m {vdl} 10m {vdl} 10.000002m 0 20m 0 20.000002m {vdl} 25m {vdl} 25.000002m 0 30m 0 30.000002m {vdl} 41m {vdl} 41.000002m 0)
+Vcode0 code0 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl})
+Vcode1 code1 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl})
+Vcode2 code2 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl})
+Vcode3 code3 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl})
+Vcode4 code4 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl})
+Vcode5 code5 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl})
+Vcode6 code6 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl})
+Vcode7 code7 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl})
+Vcode8 code8 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 41m {vdl} 41.0000001m 0)
+Vcode9 code9 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0)
+Vcode10 code10 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 41m {vdl} 41.0000001m 0)
+Vcode11 code11 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0)
+Vcode12 code12 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 41m {vdl} 41.0000001m 0)
+Vcode13 code13 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0)
+Vcode14 code14 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 25m {vdl} 25.0000001m 0 30m 0 30.0000001m {vdl} 41m {vdl} 41.0000001m 0)
 
 .control
 set wr_singlescale

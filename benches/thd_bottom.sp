@@ -16,7 +16,9 @@ Ctest test 0 10p
 
 * logic pins in normal mode, code 0
 Vclk clk 0 0
-Vreset rst_n 0 {vdl}
+* reset held: the test counter, unused in normal mode, gets one defined state, which the
+* operating point needs at fast_hot
+Vreset rst_n 0 0
 Vtest_en test_en 0 0
 Vtest_sel test_sel 0 0
 Vcode0 code0 0 0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They were given the specification and the plan only, worked concrete cases through it by arithmetic, and reported the faults that they could show. No simulation was run for the review. The plan was fixed for every finding below, and each finding is covered by a testbench or a recorded run.
+The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for these findings. Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
 
 .. list-table::
    :header-rows: 1

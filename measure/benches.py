@@ -79,11 +79,15 @@ def _window_means(time, value, starts, length):
     return [float(np.mean(tone.uniform(time, value, start, start + length, 200)[1])) for start in starts]
 
 
-def dac_readout(folder, start, period, settle=0.8, **_):
-    """Current into the test pin at the end of each of the 16 clock periods, code 0 first."""
-    table = read_table(Path(folder) / "dac.txt")
-    time, current = column(table, "time", "dac"), column(table, "i(vtester)", "dac")
-    currents = _window_means(time, current, [start + code * period + settle * period for code in CODES], (1 - settle) * 0.9 * period)
+def dac_readout(folder, settle=0.5, **_):
+    """Current into the test pin for each code, from one table a code (dac_0.txt to dac_15.txt),
+    averaged over the run after the first settle fraction."""
+    currents = []
+    for code in CODES:
+        table = read_table(Path(folder) / f"dac_{code}.txt")
+        time, current = column(table, "time", f"dac code {code}"), column(table, "i(vtester)", f"dac code {code}")
+        start = time[0] + settle * (time[-1] - time[0])
+        currents.append(_window_means(time, current, [start], 0.999 * (time[-1] - start))[0])
     error, code = dac.worst_ratio_error(currents)
     return [figure("ratio_error_pct", error), figure("worst_code", code),
             *(figure(f"itest_na_code{code}", value * 1e9) for code, value in enumerate(currents))]
@@ -138,15 +142,11 @@ def main(argv=None):
     parser.add_argument("--frequency", type=_quantity, default=1e3, help="tone frequency, Hz")
     parser.add_argument("--periods", type=int, default=4)
     parser.add_argument("--stem", default="thd")
-    parser.add_argument("--start", type=_quantity, help="dac: first window start, s")
-    parser.add_argument("--period", type=_quantity, help="dac: clock period, s")
     parser.add_argument("--timeline", help="system: top,bottom,span,step0to15,step14to15,bubble,thermometer in seconds")
     args = parser.parse_args(argv)
     try:
         if args.bench == "dac":
-            if args.start is None or args.period is None:
-                raise MeasurementError("dac needs --start and --period")
-            lines = dac_readout(args.folder, args.start, args.period)
+            lines = dac_readout(args.folder)
         elif args.bench == "system":
             if not args.timeline:
                 raise MeasurementError("system needs --timeline")

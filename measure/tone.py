@@ -8,7 +8,12 @@ from .waves import MeasurementError
 def uniform(time, value, start, stop, points):
     """The waveform resampled on an even grid over [start, stop), since ngspice's steps are uneven."""
     time, value = np.asarray(time, float), np.asarray(value, float)
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time goes back")
+    # ngspice writes a breakpoint twice at one printed time; the later point is kept
+    keep = np.append(np.diff(time) > 0, True)
+    time, value = time[keep], value[keep]
+    if len(time) < 2:
         raise MeasurementError("time does not increase")
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasurementError(f"window {start:g} to {stop:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)")

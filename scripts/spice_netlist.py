@@ -140,14 +140,19 @@ def write_spice(json_path, cells_path, top=None, power="vdl", ground="vss",
         pins = cells.get(kind.lower())
         if pins is None:
             raise NetlistError(f"cell {cell_name} is of type {kind}, which {cells_path} lacks")
-        instance = "x" + clean(cell_name)
+        connections = {pin.upper(): bits for pin, bits in cell.get("connections", {}).items()}
+        known = {pin.upper() for pin in pins}
+        # a flip-flop is named after the net on its Q, so that a testbench can address its
+        # internal nodes (for example to preset a counter through initial conditions)
+        if {"CLK", "Q"} <= known and len(connections.get("Q", [])) == 1 and isinstance(connections["Q"][0], int):
+            instance = "x" + node(connections["Q"][0]) + "_reg"
+        else:
+            instance = "x" + clean(cell_name)
         if instance.lower() in used:
             raise NetlistError(f"two cells give the instance name {instance}")
         used.add(instance.lower())
 
-        connections = {pin.upper(): bits for pin, bits in cell.get("connections", {}).items()}
         directions = {pin.upper(): way for pin, way in cell.get("port_directions", {}).items()}
-        known = {pin.upper() for pin in pins}
         for pin in connections:
             if pin not in known:
                 raise NetlistError(f"cell {cell_name} ({kind}) connects pin {pin}, which {kind} lacks")

@@ -55,16 +55,28 @@ def test_stability_with_a_missing_code_fails(tmp_path):
         benches.stability(tmp_path)
 
 
-def test_dac_readout_from_waveform(tmp_path):
-    start, period = 100e-6, 100e-6
-    time = np.linspace(0, start + 16 * period, 40001)
+def _dac_tables(folder, currents):
+    time = np.linspace(0, 60e-6, 601)
+    for code, current in enumerate(currents):
+        # a start-up step in the first half, which the readout must leave out
+        write_table(folder / f"dac_{code}.txt", {"time": time, "i(vtester)": np.where(time < 20e-6, 2 * current, current)})
+
+
+def test_dac_readout_per_code(tmp_path):
     ideal = 4e-6 * np.array([dac.ideal_ratio(code) for code in range(16)])
     ideal[3] *= 1.03
-    code = np.clip(np.floor((time - start) / period), 0, 15).astype(int)
-    write_table(tmp_path / "dac.txt", {"time": time, "i(vtester)": ideal[code]})
-    lines = dict(line.split(" = ") for line in benches.dac_readout(tmp_path, start, period))
+    _dac_tables(tmp_path, ideal)
+    lines = dict(line.split(" = ") for line in benches.dac_readout(tmp_path))
     assert float(lines["ratio_error_pct"]) == pytest.approx(3.0, rel=1e-3)
     assert float(lines["worst_code"]) == 3
+    assert float(lines["itest_na_code15"]) == pytest.approx(4000, rel=1e-6)
+
+
+def test_dac_readout_missing_code_fails(tmp_path):
+    _dac_tables(tmp_path, 4e-6 * np.ones(16))
+    (tmp_path / "dac_7.txt").unlink()
+    with pytest.raises(MeasurementError, match="dac_7.txt"):
+        benches.dac_readout(tmp_path)
 
 
 def test_step_excursion_of_known_glitch():

@@ -21,7 +21,7 @@ EXPECTED = """\
 .subckt small vdl vss clk rst_n d0 d1 q1 q2
 x_abc_12_auto_1 d1 nand_0_ vss d0 vdl tnand2
 x_2_ n9 nand_0_ vdl vss tinv
-x_3_ q2 x_3__qn clk n9 rst_n vdl vss tdff
+xq2_reg q2 xq2_reg_qn clk n9 rst_n vdl vss tdff
 x_4_ q1 q2 vdl vss tinv
 .ends small
 """
@@ -56,6 +56,11 @@ def test_rename_and_supplies():
     assert lines[1] == ".subckt small vdd1 gnd clk rst_n d0 d1 a1 a2"
     assert lines[2] == "x_abc_12_auto_1 d1 nand_0_ gnd d0 vdd1 tnand2"
     assert lines[5] == "x_4_ a1 a2 vdd1 gnd tinv"
+
+
+def test_flop_named_after_its_q_net():
+    text = spice_netlist.write_spice(SMALL, CELLS, renames={"q": "a"})
+    assert "xa2_reg a2 xa2_reg_qn clk n9 rst_n vdl vss tdff" in text.splitlines()
 
 
 def test_upto_bus_order(tmp_path):

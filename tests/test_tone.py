@@ -43,5 +43,11 @@ def test_no_fundamental_fails():
 
 
 def test_time_going_back_fails():
-    with pytest.raises(MeasurementError, match="increase"):
+    with pytest.raises(MeasurementError, match="back"):
         tone.uniform([0, 2, 1], [0, 0, 0], 0, 1, 10)
+
+
+def test_repeated_breakpoint_keeps_the_later_point():
+    # a step at t = 1 written twice, as ngspice writes a breakpoint: 0 before, 2 after
+    grid, wave = tone.uniform([0, 1, 1, 2], [0, 0, 2, 2], 0, 2, 4)
+    assert list(wave) == pytest.approx([0, 1, 2, 2])

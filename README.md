@@ -22,7 +22,7 @@ For code k (the number of ones on code0 to code14) the bias current is I(k) = I1
 
 ## Results
 
-Figures are from the transistor schematics with estimated wire loads, run by `signoff run signoff/astmic.toml` (the run named in each column). Limits are the specification's.
+Figures are from the transistor schematics with estimated wire loads, from the `signoff run signoff/astmic.toml` named under the table. Limits are the specification's, except the two rows marked as the project's own. A row that misses stands in signoff/pending with its reason.
 
 RESULTS_TABLE
 
@@ -55,7 +55,7 @@ In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, and 
 
 ## Use
 
-`make demo` runs the whole circuit at the typical corner and prints the gain at 1 kHz and the supply current for each of the 16 codes.
+`make demo` runs the whole circuit at the typical corner and prints, for each of the 16 codes, the gain at 20 Hz and at 1 kHz (above the -3 dB frequency of the low codes) and the analog supply current.
 
 `make test` is the test command. It builds the sequencer netlist, runs the Python tests, runs `signoff run signoff/astmic.toml` at the three corners, prints signoff/pending, and fails on SIGNOFF FAIL. It takes about 30 minutes on 8 cores. `.ci/run` installs what it needs and calls it.
 
