@@ -17,9 +17,8 @@ Vsource src vcm dc 0 sin(0 {0.08*sqrt(2)} 1k)
 
 * logic pins in normal mode
 Vclk clk 0 0
-* reset held: the test counter, unused in normal mode, gets one defined state, which the
-* operating point needs at fast_hot
-Vreset rst_n 0 0
+* reset released: with reset held, the operating point at fast_hot does not converge
+Vreset rst_n 0 {vdl}
 Vtest_en test_en 0 0
 Vtest_sel test_sel 0 0
 Vcode0 code0 0 {vdl*(code>0)}

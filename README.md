@@ -24,7 +24,25 @@ For code k (the number of ones on code0 to code14) the bias current is I(k) = I1
 
 Figures are from the transistor schematics with estimated wire loads, from the `signoff run signoff/astmic.toml` named under the table. Limits are the specification's, except the two rows marked as the project's own. A row that misses stands in signoff/pending with its reason.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| gain_20hz_min, gain_20hz_max (20 Hz gain, worst of 16 codes) | 19.7 dB to 20.3 dB | 19.98 to 20.00 dB | 19.96 to 20.00 dB | **15.80** to 20.00 dB, missed at codes 0, 2 and 3 |
+| -3 dB frequency, code 0 and code 15 | none | 329 Hz, 3840 Hz | 219 Hz, 2553 Hz | 35 Hz (unbalanced), 6251 Hz |
+| noise_top (input noise, 20 Hz to 4 kHz, code 15, 2.2 kohm source) | 10 uVrms | 5.08 uVrms | 4.81 uVrms | 5.46 uVrms |
+| noise_flatness (own-band noise spread over the codes) | 3 dB | 1.53 dB | 1.72 dB | **46.5 dB**, missed |
+| dynamic_range | 81 dB | 83.95 dB | 84.41 dB | 83.32 dB |
+| thd_top (80 mVrms, 1 kHz, code 15) | 1% | 0.0052% | 0.0109% | 0.0034% |
+| stability (phase margin, worst of 16 codes and both loads) | 45 deg | 87.5 deg | 90.0 deg | 84.8 deg |
+| offset_sigma (top code, 40 mismatch samples) | 1.5 mV | 0.448 mV | not run | not run |
+| test_bias_ratio (bias readout against 12^((k-15)/15)) | 5% | 1.19% | 1.14% | 1.37% |
+| function_typical, function (200 Hz tone gain after power-up, top code) | 19.7 dB to 20.3 dB | 19.99 dB | 19.97 dB | 19.99 dB |
+| power_top | 300 uW | 141 uW | 128 uW | 155 uW |
+| current_ratio (bottom code over top code) | 0.1 | 0.089 | 0.089 | 0.090 |
+| thd_bottom_mismatch, the project's own (code 0, 100 Hz, 8 samples) | 1% | not run | 0.00038% | not run |
+| bias_ratio_mismatch, the project's own (code 0 over 15, 20 samples, mean and 3 sigma) | within 5% | -1.22% to 1.82% | not run | not run |
+| step excursion on out, code 0 to 15 and 14 to 15 with the tone, no limit | none | 76.0 mV, 1.8 mV | 78.1 mV, 3.0 mV | 73.5 mV, 1.5 mV |
+
+Run: `.ci/run` (`make test`, whose `signoff run` took 908 s) on a clean clone of the commit "Run the system and dac testbenches at every corner", 2026-12-22, with one change made after it: the thd testbench was put back to reset released, and its three corners were rerun by `signoff sim` the same day (the figures above). "not run" means that the row runs at one corner only. The model, logic, flow and layout rows aren't built yet; signoff/pending lists them.
 
 ## Pins
 
@@ -57,7 +75,7 @@ In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, and 
 
 `make demo` runs the whole circuit at the typical corner and prints, for each of the 16 codes, the gain at 20 Hz and at 1 kHz (above the -3 dB frequency of the low codes) and the analog supply current.
 
-`make test` is the test command. It builds the sequencer netlist, runs the Python tests, runs `signoff run signoff/astmic.toml` at the three corners, prints signoff/pending, and fails on SIGNOFF FAIL. It takes about 30 minutes on 8 cores. `.ci/run` installs what it needs and calls it.
+`make test` is the test command. It builds the sequencer netlist, runs the Python tests, runs `signoff run signoff/astmic.toml` at the three corners, prints signoff/pending, and fails on SIGNOFF FAIL. It took about 17 minutes on 8 cores in the run named under the results. `.ci/run` installs what it needs and calls it.
 
 `make sim BENCH=gain CORNER=slow_cold` runs one testbench at one corner.
 
