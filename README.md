@@ -42,7 +42,7 @@ Figures are from the transistor schematics with estimated wire loads, from the `
 | bias_ratio_mismatch, the project's own (code 0 over 15, 20 samples, mean and 3 sigma) | within 5% | -1.22% to 1.82% | not run | not run |
 | step excursion on out, code 0 to 15 and 14 to 15 with the tone, no limit | none | 76.0 mV, 1.8 mV | 78.1 mV, 3.0 mV | 73.5 mV, 1.5 mV |
 
-Run: `.ci/run` (`make test`, whose `signoff run` took 908 s) on a clean clone of the commit "Run the system and dac testbenches at every corner", 2026-12-22, with one change made after it: the thd testbench was put back to reset released, and its three corners were rerun by `signoff sim` the same day (the figures above). "not run" means that the row runs at one corner only. The model, logic, flow and layout rows aren't built yet; signoff/pending lists them.
+Run: `.ci/run` (`make test`; its `signoff run` took 1039 s of spec checks) on a clean clone of the commit "Release reset in the thd testbench, whose fast_hot operating point needs it", 2026-12-22. That run's only failure beyond the pending list was a pending row, noise_flatness, that sign-off judges as a stretch row and so fails nothing; it now stands under a key with no colon. "not run" means that the row runs at one corner only. The model, logic, flow and layout rows aren't built yet; signoff/pending lists them.
 
 ## Pins
 
