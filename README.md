@@ -75,7 +75,7 @@ In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, and 
 
 `make demo` runs the whole circuit at the typical corner and prints, for each of the 16 codes, the gain at 20 Hz and at 1 kHz (above the -3 dB frequency of the low codes) and the analog supply current.
 
-`make test` is the test command. It builds the sequencer netlist, runs the Python tests, runs `signoff run signoff/astmic.toml` at the three corners, prints signoff/pending, and fails on SIGNOFF FAIL. It took about 17 minutes on 8 cores in the run named under the results. `.ci/run` installs what it needs and calls it.
+`make test` is the test command. It builds the sequencer netlist, runs the Python tests, runs `signoff run signoff/astmic.toml` at the three corners, prints signoff/pending, and fails on SIGNOFF FAIL. It took about 20 minutes on 8 cores in the run named under the results. `.ci/run` installs what it needs and calls it.
 
 `make sim BENCH=gain CORNER=slow_cold` runs one testbench at one corner.
 
