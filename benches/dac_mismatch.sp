@@ -3,16 +3,7 @@
 .param code=0
 .options method=gear reltol=1e-4
 
-* The counter is preset to each code by initial conditions on its four flip-flops (Q and
-* the slave latch node net5 of the kit's dfrbpq cell) and the clock is held low. ngspice
-* can't clock these cells here: it stops with 'timestep too small' at a clock edge, or runs
-* on with a miscounted counter (see the design notes on sequencer transients). Counting
-* itself is left to the sequencer's logic bench.
-.ic v(xdut.xsequencer.count0)={vdl*(floor(code/1)-2*floor(code/2))} v(xdut.xsequencer.xcount0_reg.net5)={vdl*(floor(code/1)-2*floor(code/2))}
-.ic v(xdut.xsequencer.count1)={vdl*(floor(code/2)-2*floor(code/4))} v(xdut.xsequencer.xcount1_reg.net5)={vdl*(floor(code/2)-2*floor(code/4))}
-.ic v(xdut.xsequencer.count2)={vdl*(floor(code/4)-2*floor(code/8))} v(xdut.xsequencer.xcount2_reg.net5)={vdl*(floor(code/4)-2*floor(code/8))}
-.ic v(xdut.xsequencer.count3)={vdl*(floor(code/8)-2*floor(code/16))} v(xdut.xsequencer.xcount3_reg.net5)={vdl*(floor(code/8)-2*floor(code/16))}
-
+.include counter_preset.sp
 
 xdut vdd 0 vdl iref vcm inp vcm out test code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 clk rst_n test_en test_sel astmic
 
