@@ -16,8 +16,8 @@ Ctest test 0 10p
 
 * logic pins in normal mode, code 0
 Vclk clk 0 0
-* reset held: the test counter, unused in normal mode, gets one defined state, which the
-* operating point needs at fast_hot
+* reset held: the test counter, unused in normal mode, gets one defined state, as in the
+* gain and noise testbenches, whose operating points at fast_hot need it
 Vreset rst_n 0 0
 Vtest_en test_en 0 0
 Vtest_sel test_sel 0 0
