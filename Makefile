@@ -11,7 +11,7 @@ DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/render.py,$(wildcard layou
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all layout test pytest signoff demo sim crossings clean
+.PHONY: all layout test pytest signoff demo sim crossings logic flow clean
 
 all: build/sequencer.spice $(DRAWN:%=build/layout/%.gds)
 
@@ -22,7 +22,7 @@ build/stdcell_typ.lib: $(STDCELL_TYP)
 	mkdir -p build
 	ln -sf $< $@
 
-build/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.ys build/stdcell_typ.lib
+build/sequencer.json build/sequencer.v &: rtl/sequencer.sv scripts/synth_sequencer.ys build/stdcell_typ.lib
 	yosys -q -l build/synth.log -s scripts/synth_sequencer.ys
 
 build/sequencer.spice: build/sequencer.json scripts/spice_netlist.py
@@ -51,6 +51,14 @@ test: all pytest signoff
 demo: all
 	signoff sim $(CONFIG) demo --corner typical > build/demo.log
 	$(PYTHON) -m measure demo build/signoff/astmic.sim.demo/spec/demo/typical --table
+
+# sequencer bench and reset test, and the stock flow under build/flow
+logic: build/sequencer.v
+	$(PYTHON) scripts/logic_bench.py build/logic
+
+flow:
+	$(MAKE) -f flow/Makefile
+	$(PYTHON) scripts/flow_bench.py build --reports-only
 
 # one bench at one corner while designing: make sim BENCH=gain CORNER=slow_cold
 sim: all
