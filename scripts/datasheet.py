@@ -1,0 +1,494 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.md and its plots from a sign-off build of astmic."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import loop  # noqa: E402
+from measure.waves import MeasurementError, column, read_table  # noqa: E402
+
+SCRIPT = "scripts/datasheet.py"
+CODES = range(16)
+TOP = 15
+CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+
+# benches that are not transistor decks; every other bench simulates the core
+SOURCES = {"model": "model", "logic": "RTL and gate netlist", "flow": "routed layout"}
+
+
+class DatasheetError(Exception):
+    """An input that the datasheet can't be written from."""
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    about: str
+    unit: str = ""
+    min: float = None
+    max: float = None
+    stretch: bool = False
+    corners: tuple = ()
+    samples: int = 0
+    own: bool = False
+    source: str = ""
+
+    @property
+    def bench(self):
+        return self.figure.partition(".")[0]
+
+    @property
+    def limit(self):
+        if self.min is not None and self.max is not None:
+            text = f"{self.min:g} to {self.max:g}"
+        elif self.min is not None:
+            text = f"at least {self.min:g}"
+        else:
+            text = f"at most {self.max:g}"
+        return f"{text} {self.unit}".strip()
+
+    @property
+    def signoff_limit(self):
+        """The limit in the words of sign-off's table."""
+        return ", ".join(f"at {word} {bar:.7g}" for word, bar in (("least", self.min), ("most", self.max)) if bar is not None)
+
+    def within(self, value):
+        return (self.min is None or value >= self.min) and (self.max is None or value <= self.max)
+
+
+@dataclass
+class Sheet:
+    corners: list
+    typical: str
+    rows: list
+    core: str
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not TOML ({error})") from None
+
+
+def read_rows(config_path):
+    """Corners and rows of the configuration and its included limits file, the limits file's rows first."""
+    config = read_toml(config_path)
+    if "include" not in config:
+        raise DatasheetError(f"{config_path}: no limits file is included")
+    limits = read_toml(ROOT / config["include"])
+    corners = [corner["name"] for corner in limits.get("corner", [])]
+    typical = [corner["name"] for corner in limits.get("corner", []) if corner.get("process") == "tt"]
+    if not corners or not typical:
+        raise DatasheetError(f"{config['include']}: no corners, or none at the tt process")
+
+    decks = {bench["name"] for bench in config.get("bench", []) if "deck" in bench}
+    core = "extracted core" if any("layout" in cell for cell in config.get("cell", [])) else "schematic"
+    rows = []
+    for own, entries in ((False, limits.get("spec", [])), (True, config.get("spec", []))):
+        for entry in entries:
+            row = Row(name=entry["name"], figure=entry["figure"], about=entry.get("about", entry["name"]),
+                      unit=entry.get("unit", ""), min=entry.get("min"), max=entry.get("max"),
+                      stretch=entry.get("stretch", False), samples=entry.get("samples", 0), own=own)
+            row.corners = tuple(entry.get("corners") or ([typical[0]] if row.samples else corners))
+            row.source = SOURCES.get(row.bench) or (core if row.bench in decks else "")
+            if not row.source:
+                raise DatasheetError(f"row {row.name}: bench {row.bench} is neither a deck of {config_path} nor one of {', '.join(SOURCES)}")
+            rows.append(row)
+    return Sheet(corners, typical[0], rows, core)
+
+
+def read_values(build, sheet):
+    """{(row, corner): [(value, qualifier)]} from spec/values.csv."""
+    path = Path(build) / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; give the folder of a sign-off build")
+    rows = {row.name: row for row in sheet.rows}
+    values = {}
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != CSV_HEADER:
+        raise DatasheetError(f"{path}: the first line must be {','.join(CSV_HEADER)}")
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(CSV_HEADER):
+            raise DatasheetError(f"{path}: line {number} has {len(line)} fields, not {len(CSV_HEADER)}")
+        name, where, text, unit, _ = line
+        if name not in rows:
+            raise DatasheetError(f"{path}: line {number} names row {name}, which the configuration does not have")
+        if unit != rows[name].unit:
+            raise DatasheetError(f"{path}: line {number} gives {name} in '{unit}', the limits in '{rows[name].unit}'")
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number} has the value '{text}', not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: line {number} has the value {text}")
+        match = re.fullmatch(r"(\w+)(?: sample (\d+)|, (.+))?", where)
+        if not match or match[1] not in sheet.corners:
+            raise DatasheetError(f"{path}: line {number} is at '{where}', which names none of the corners {', '.join(sheet.corners)}")
+        qualifier = "sample" if match[2] else match[3] or ""
+        values.setdefault((name, match[1]), []).append((value, qualifier))
+    return values
+
+
+def read_statuses(build, sheet):
+    """{row: status} from spec/table.md, whose rows must follow the configuration's with the same limits."""
+    path = Path(build) / "spec" / "table.md"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; give the folder of a sign-off build")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != TABLE_HEADER:
+        raise DatasheetError(f"{path}: the first line must be {TABLE_HEADER}")
+    body = lines[2:]
+    if len(body) != len(sheet.rows):
+        raise DatasheetError(f"{path}: {len(body)} rows, while the configuration has {len(sheet.rows)}; give the build of a whole sign-off run")
+    statuses = {}
+    for row, line in zip(sheet.rows, body):
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        if len(cells) != 8:
+            raise DatasheetError(f"{path}: the row '{line}' has {len(cells)} cells, not 8")
+        about, limit, status = cells[0].replace(r"\|", "|"), cells[1], cells[7]
+        if about != row.about:
+            raise DatasheetError(f"{path}: the row '{about}' stands where the configuration has {row.name} ('{row.about}')")
+        if limit != row.signoff_limit:
+            raise DatasheetError(f"{path}: {row.name} was judged against '{limit}', while the limits file says '{row.signoff_limit}'")
+        word = status.replace(" (stretch)", "").replace(" on the schematic", "")
+        if word not in ("met", "missed", "measured", "not measured"):
+            raise DatasheetError(f"{path}: {row.name} has the status '{status}'")
+        statuses[row.name] = "not run" if word == "not measured" else word
+    return statuses
+
+
+def corner_folder(build, bench, corner):
+    return Path(build) / "spec" / bench / corner
+
+
+def gain_responses(folder):
+    """(frequency, closed-loop response) for each code from gain_K.txt."""
+    responses = []
+    for code in CODES:
+        stem = f"gain_{code}"
+        table = read_table(Path(folder) / f"{stem}.txt")
+        responses.append((column(table, "frequency", stem).real, column(table, "v(out)", stem) / column(table, "v(src)", stem)))
+    return responses
+
+
+def corner_frequencies(folder):
+    """The -3 dB frequency of each code, as the gain testbench reads it."""
+    return [loop.corner_frequency(frequency, response, 20.0) for frequency, response in gain_responses(folder)]
+
+
+def noise_density(folder, code):
+    """Input-referred noise density (V/sqrt(Hz), source resistance included) of one code from noise_K.txt."""
+    stem = f"noise_{code}"
+    table = read_table(Path(folder) / f"{stem}.txt")
+    return column(table, "frequency", stem).real, column(table, "inoise_spectrum", stem).real
+
+
+def supply_currents(folder):
+    """(vdd current, vdl current) in amperes for each code from supply.txt, or None where the run wrote none."""
+    path = Path(folder) / "supply.txt"
+    if not path.is_file():
+        return None
+    table = read_table(path)
+    codes = column(table, "code", "supply")
+    if codes.shape != (len(CODES),) or not np.allclose(codes, CODES):
+        raise MeasurementError(f"{path}: the codes must run from 0 to 15, not {codes.tolist()}")
+    analog, logic = column(table, "vdd_current", "supply"), column(table, "vdl_current", "supply")
+    if np.any(analog <= 0):
+        raise MeasurementError(f"{path}: the analog supply sinks current at a code")
+    return analog, logic
+
+
+def figure_text(value):
+    return f"{value:.5g}"
+
+
+def cell(row, corner, values):
+    """One row's figure at one corner: a value, or a range of samples, a miss in bold."""
+    found = values.get((row.name, corner))
+    if not found or corner not in row.corners:
+        return "not run"
+    numbers = [value for value, _ in found]
+    text = figure_text(numbers[0]) if len(numbers) == 1 else f"{figure_text(min(numbers))} to {figure_text(max(numbers))}"
+    qualifiers = {qualifier for _, qualifier in found}
+    if qualifiers == {"sample"}:
+        text += f" ({len(numbers)} samples)"
+    elif qualifiers != {""}:
+        text += f" ({', '.join(sorted(qualifiers))})"
+    if not all(row.within(number) for number in numbers):
+        text = f"**{text}, missed**"
+    return text
+
+
+def table(header, lines):
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + ["| " + " | ".join(line) + " |" for line in lines]
+
+
+def row_table(sheet, rows, values, statuses):
+    header = ["Row", "Quantity", "Limit", *sheet.corners, "Source", "Sign-off"]
+    return table(header, [[row.name, row.about, row.limit, *(cell(row, corner, values) for corner in sheet.corners),
+                           row.source, statuses[row.name]] for row in rows])
+
+
+def plot_gain(responses, path):
+    figure, axes = _axes()
+    for code, (frequency, response) in enumerate(responses):
+        axes.semilogx(frequency, loop.db(response), color=_shade(code), linewidth=1)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_ylim(0, 25)
+    axes.set_title("closed-loop gain")
+    from matplotlib import cm, colors
+    scale = cm.ScalarMappable(colors.Normalize(0, TOP), "viridis")
+    figure.colorbar(scale, ax=axes, label="code k", ticks=[0, 5, 10, 15])
+    _save(figure, path)
+
+
+def plot_noise(spectra, path):
+    figure, axes = _axes()
+    for code, (frequency, density) in spectra.items():
+        axes.loglog(frequency, density * 1e9, color=_shade(code), label=f"code {code}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/sqrt(Hz))")
+    axes.set_title("input-referred noise density, 2.2 kohm source")
+    _plain_numbers(axes.yaxis)
+    axes.legend()
+    _save(figure, path)
+
+
+def plot_supply(supplies, path):
+    figure, axes = _axes()
+    for corner, (analog, _) in supplies.items():
+        axes.semilogy(list(CODES), analog * 1e6, marker="o", markersize=3, label=corner)
+    axes.set_xlabel("code k")
+    axes.set_ylabel("vdd current (uA)")
+    axes.set_title("analog supply current, iref included")
+    _plain_numbers(axes.yaxis)
+    axes.legend()
+    _save(figure, path)
+
+
+def _axes():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    axes.grid(True, which="both", linewidth=0.3)
+    return figure, axes
+
+
+def _plain_numbers(axis):
+    from matplotlib import ticker
+    axis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    axis.set_minor_formatter(ticker.FormatStrFormatter("%g"))
+
+
+def _shade(code):
+    from matplotlib import colormaps
+    return colormaps["viridis"](code / TOP)
+
+
+def _save(figure, path):
+    from matplotlib import pyplot
+    figure.tight_layout()
+    # no software or date in the file, so that a rerun of the same build gives the same bytes
+    figure.savefig(path, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def _and(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+DESIGN = """\
+## Design
+
+astmic is a microphone preamplifier for the audio input of a low-power headset radio on IHP SG13G2. A two-stage differential difference amplifier (DDA) is wired as a non-inverting amplifier with a gain of 10 (20 dB). Its bias current and its feedback resistors RS and RF are scaled together by a 16-level thermometer code, so the loop gain, the phase margin and the distortion stay put while the supply current and the closed-loop bandwidth follow the code over 12:1. A capacitor CF across RF sets the bandwidth, which therefore tracks RF.
+
+The code k is the number of ones on code0 to code14, from 0 to 15. The blocks follow these laws:
+
+| Quantity | Law |
+|---|---|
+| Bias current | I(k) = I15 12^((k-15)/15) |
+| Feedback resistors | RS(k) = 100 kohm 12^((15-k)/15), RF(k) = 9 RS(k) |
+| Bandwidth | f(k) = 1 / (2 pi RF(k) CF), with CF = 44 pF |
+
+The bias current comes from a thermometer-coded current DAC that mirrors IREF, and RS and RF are two rhigh strings from one unit strip with a transmission gate across each switched segment. A level-shifter bank takes the code from vdl to vdd, and a test mux puts the bias replica or the output onto the test pin.
+
+## Use
+
+The DSP picks the lowest code whose f(k) is at least the bandwidth that the signal needs, times a margin that it chooses. RF and CF move with process and temperature, so f(k) is given at each corner in the code table, and a code table that must hold its bandwidth at every corner is built from the lowest of the three values. Any 15-bit word is accepted on code0 to code14, because the sequencer counts its ones. A code change moves segments of both DACs together, so the gain stays at 20 dB through the step and only the bandwidth and the supply current change.
+
+### Supplies
+
+The analog blocks run from vdd, and the sequencer and the inputs of the level shifters from vdl. The host feeds the reference current into iref and holds vcm at vdd/2. Every bias derives from IREF, so the circuit starts with its supplies, which may ramp in any order. Until vdl is up a level shifter may hold either state, and the code becomes valid when vdl settles.
+
+### Normal operation
+
+The microphone drives inp, and inn is tied to vcm in single-ended use. The output drives the sampling capacitor of the next stage. With test_en low the test pin is pulled to vss through a weak NMOS stack, so the pad never floats.
+
+## Pins
+
+| Pin | Domain | Function |
+|---|---|---|
+| vdd, vss | 3.0 V to 3.6 V | Analog supply and ground |
+| vdl | 1.08 V to 1.32 V | Logic supply |
+| iref | vdd | Reference current, 0.25 uA into an NMOS diode |
+| vcm | vdd | Common-mode reference at vdd/2 |
+| inp, inn | vdd | Microphone input and its return |
+| out | vdd | Output, for a 5 pF sampling load |
+| test | vdd | Test pin, 10 pF of pad and tester |
+| code0 to code14 | vdl | Bandwidth code, any 15-bit word (its ones count is used) |
+| clk | vdl | Tester clock |
+| rst_n | vdl | Reset, active low |
+| test_en | vdl | Test mode |
+| test_sel | vdl | Bias (0) or output (1) onto test |
+
+## Modes
+
+| Mode | test_en | test_sel | test pin |
+|---|---|---|---|
+| Normal | 0 | any | pulled to vss |
+| Bias readout | 1 | 0 | replica of the DDA bias current, read by a tester held at vdd/2 |
+| Output readout | 1 | 1 | amplifier output |
+
+In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, whatever the code pins hold.
+"""
+
+
+def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
+    sheet = read_rows(config)
+    values = read_values(build, sheet)
+    statuses = read_statuses(build, sheet)
+    folder = Path(output).parent
+    stem = Path(output).stem
+    lines = ["# astmic datasheet", "", f"Generated by {SCRIPT} (make datasheet) from the sign-off build of this run: {run}.", "", DESIGN]
+
+    # code table
+    frequencies = {corner: corner_frequencies(corner_folder(build, "gain", corner)) for corner in sheet.corners}
+    lines += ["## Code table", "",
+              f"f(k) is the -3 dB frequency of each code from the gain testbench on the {sheet.core}. "
+              "The current ratio is the DAC's ideal level.", ""]
+    lines += table(["k", "I(k)/I15", *(f"f(k) {corner} (Hz)" for corner in sheet.corners)],
+                   [[str(code), f"{12 ** ((code - TOP) / TOP):.3f}", *(f"{frequencies[corner][code]:.0f}" for corner in sheet.corners)]
+                    for code in CODES])
+    lines += ["", f"Run: {run}.", ""]
+
+    # performance
+    binding = [row for row in sheet.rows if not row.own and not row.stretch]
+    stretch = [row for row in sheet.rows if row.stretch]
+    own = [row for row in sheet.rows if row.own and not row.stretch]
+    lines += ["## Performance", "",
+              "Limits are the specification's. The extracted core is the DDA and the current DAC extracted from their layouts, "
+              "with the other blocks as schematics with estimated wire loads. A figure outside its limit is printed in bold as missed, "
+              "and a row that is held at fewer corners reads not run at the others. Sign-off gives the row's status over all its corners.", ""]
+    lines += row_table(sheet, binding, values, statuses)
+    lines += ["", f"Run: {run}.", "", "### Stretch rows", "", "These rows are printed and gate nothing.", ""]
+    lines += row_table(sheet, stretch, values, statuses)
+    lines += ["", f"Run: {run}.", "", "### Project rows", "", "These rows are the project's own, beyond the specification.", ""]
+    lines += row_table(sheet, own, values, statuses)
+    lines += ["", f"Run: {run}.", ""]
+
+    # supply current against code
+    supplies, origins = {}, {}
+    for corner in sheet.corners:
+        for where, name in ((build, run), (supply_build, supply_run)):
+            if where is None:
+                continue
+            found = supply_currents(corner_folder(where, "gain", corner))
+            if found is not None:
+                supplies[corner], origins[corner] = found, name
+                break
+    lines += ["## Supply current", "",
+              "The currents are those of each code's operating point in the gain testbench. The vdd current includes IREF.", ""]
+    present = [corner for corner in sheet.corners if corner in supplies]
+    lacking = [corner for corner in sheet.corners if corner not in supplies]
+    if present:
+        header = ["k", *(f"vdd {corner} (uA)" for corner in present), *(f"vdl {corner} (pA)" for corner in present)]
+        lines += table(header, [[str(code), *(f"{supplies[corner][0][code] * 1e6:.3f}" for corner in present),
+                                 *(f"{supplies[corner][1][code] * 1e12:.3g}" for corner in present)] for code in CODES])
+        lines.append("")
+        for name in dict.fromkeys(origins[corner] for corner in present):
+            lines.append(f"Run at {_and(corner for corner in present if origins[corner] == name)}: {name}.")
+        lines.append("")
+    if lacking:
+        lines += [f"No supply table was found at {_and(lacking)}, neither in this run's build"
+                  + (" nor in the supply build given." if supply_build else "."), ""]
+
+    # plots
+    plot_gain(gain_responses(corner_folder(build, "gain", sheet.typical)), folder / f"{stem}_gain.png")
+    noise_folder = corner_folder(build, "noise", sheet.typical)
+    plot_noise({code: noise_density(noise_folder, code) for code in (0, TOP)}, folder / f"{stem}_noise.png")
+    lines += ["## Plots", "",
+              f"![Closed-loop gain of the 16 codes]({stem}_gain.png)", "",
+              f"Closed-loop gain of the 16 codes against frequency at the {sheet.typical} corner, from the gain testbench. Run: {run}.", "",
+              f"![Input-referred noise density]({stem}_noise.png)", "",
+              f"Input-referred noise density at codes 0 and 15 at the {sheet.typical} corner, from the noise testbench's .noise run "
+              f"referred to the source, so the 2.2 kohm source resistance is included. Run: {run}.", ""]
+    if present:
+        plot_supply({corner: supplies[corner] for corner in present}, folder / f"{stem}_supply.png")
+        lines += [f"![Analog supply current against code]({stem}_supply.png)", "",
+                  f"Analog supply current against code at {_and(present)}"
+                  + (f" (none at {_and(lacking)})" if lacking else "") + ".", ""]
+
+    # pictures made elsewhere
+    lines += ["## Layout and chirp", ""]
+    pictures = [("layout_dda.png", "Layout of the DDA"), ("layout_idac.png", "Layout of the current DAC"),
+                ("chirp.png", "Model chirp record (make chirp)")]
+    missing = []
+    for name, words in pictures:
+        if (folder / name).is_file():
+            lines += [f"![{words}]({name})", "", f"{words}.", ""]
+        else:
+            missing.append(name)
+    if missing:
+        lines += [f"Not present in {folder} when this datasheet was generated: {', '.join(missing)}.", ""]
+
+    Path(output).write_text("\n".join(lines).rstrip() + "\n")
+    return lacking, missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet and its plots from a sign-off build.")
+    parser.add_argument("build", nargs="?", default="build/signoff/astmic", help="sign-off build folder (default build/signoff/astmic)")
+    parser.add_argument("--run", required=True, help="the run that made the build, as printed in the datasheet")
+    parser.add_argument("--config", default="signoff/astmic.toml")
+    parser.add_argument("--output", default="doc/datasheet.md")
+    parser.add_argument("--supply", help="another sign-off build that holds the gain testbench's supply tables where this one has none")
+    parser.add_argument("--supply-run", help="the run that made the --supply build")
+    args = parser.parse_args(argv)
+    if not args.run.strip():
+        parser.error("--run must name the run")
+    if bool(args.supply) != bool(args.supply_run):
+        parser.error("--supply and --supply-run go together")
+    try:
+        lacking, missing = write_sheet(args.build, args.run, args.config, args.output, args.supply, args.supply_run)
+    except (DatasheetError, MeasurementError) as error:
+        parser.exit(1, f"Error: datasheet: {error}\n")
+    if lacking:
+        print(f"datasheet: no supply table at {_and(lacking)}")
+    if missing:
+        print(f"datasheet: not present: {', '.join(missing)}")
+    print(f"datasheet: wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
