@@ -11,7 +11,7 @@ DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/render.py,$(wildcard layou
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all layout test pytest signoff demo sim crossings clean
+.PHONY: all layout test pytest signoff demo sim crossings datasheet clean
 
 all: build/sequencer.spice $(DRAWN:%=build/layout/%.gds)
 
@@ -60,6 +60,12 @@ sim: all
 CROSSINGS := ss_cold_high_supply,ss_hot_low_supply,ff_hot_low_supply,ff_cold_high_supply,ss_cold_fast_passives,ff_hot_slow_passives
 crossings: all
 	signoff sim -j $(JOBS) crossings/crossings.toml gain thd stability lshift dac --corner $(CROSSINGS) | tee build/crossings.log
+
+# doc/datasheet.md and its plots from a sign-off build: make datasheet RUN="what made the build"
+# SUPPLY and SUPPLY_RUN name another build whose gain testbench holds the supply tables that this one lacks
+SHEET_BUILD ?= build/signoff/astmic
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(SHEET_BUILD) --run "$(RUN)" $(if $(SUPPLY),--supply $(SUPPLY) --supply-run "$(SUPPLY_RUN)")
 
 clean:
 	rm -rf build
