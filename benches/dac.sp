@@ -1,10 +1,10 @@
 * dac: bias readout through the test mux at each of the 16 codes of the test counter
 .include ../circuits/astmic.sp
-* Tight node and current tolerances as in the system testbench, and cshunt for 1 fF from every
-* node to ground. Without that capacitance the clocked run stops with 'timestep too small' on a
-* clock edge at slow_cold (see the design notes on sequencer transients). It carries no DC
-* current, so the settled readout does not see it.
-.options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 cshunt=1f
+* Tight node and current tolerances as in the system testbench, and cshunt for 5 fF from every
+* node to ground. Without it the clocked run stops with 'timestep too small' on a clock edge at
+* slow_cold, and with 1 fF it still stopped at the cold crossings of the ranges (see the design
+* notes on sequencer transients). It carries no DC current, so the settled readout does not see it.
+.options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 cshunt=5f
 
 xdut vdd 0 vdl iref vcm inp vcm out test code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 clk rst_n test_en test_sel astmic
 

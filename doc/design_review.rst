@@ -71,7 +71,7 @@ The plan was read against the specification before design work, and concrete cas
    * - DR12
      - Test mode, typical. A periodic pulse clock lost the end-of-rise breakpoint at some edges and the counter miscounted. A PWL clock counted at typical and fast_hot but stopped at slow_cold.
      - Would fail test_bias_ratio at slow_cold if the preset were dropped.
-     - Clocks are PWL sources that list every corner of every edge, and the dac testbench adds 1 fF from every node to ground (cshunt), with which the clocked counter runs at all three corners. dac_mismatch keeps the per-code preset, because a clocked run costs about three minutes a sample. At the three cold crossings the clocked run still stops, which is listed in signoff/pending.
+     - Clocks are PWL sources that list every corner of every edge, and the dac testbench adds 5 fF from every node to ground (cshunt), with which the clocked counter runs at the three corners and at the six crossings of the ranges (1 fF was enough at the corners but not at the three cold crossings). dac_mismatch keeps the per-code preset, because a clocked run costs about three minutes a sample.
      - Row ``test_bias_ratio``: testbench ``dac``, counter clocked, at every corner. The design note on sequencer transients and the crossings record give the runs.
    * - DR13
      - The first planted circuit fault (one RS switch as one copy instead of nine) moves the gain by only -0.05 to -0.06 dB, which no gain row sees.

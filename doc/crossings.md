@@ -27,16 +27,18 @@ The DDA and the current DAC are simulated extracted from their layouts, and the 
 
 Every operating point of these testbenches was a true DC solution.
 
-The clocked dac testbench ran at the six crossings with `signoff sim -j 6 crossings/crossings.toml dac` on 2026-12-23, at commit ec00f57, in 4 min 16 s. It met test_bias_ratio at the three hot crossings and stopped at the three cold ones, where ngspice gave up with 'timestep too small' on a clock edge at a stack node of the sequencer's cells, as it once did at slow_cold. One mend was tried on a copy of the testbench, a 1 Tohm shunt from every node (rshunt) on top of its 1 fF (cshunt), at the three cold crossings: ff_cold_high_supply then ran, and the other two stopped at other edges.
+The clocked dac testbench ran at the six crossings with `signoff sim -j 6 crossings/crossings.toml dac` on 2026-12-23, at commit ec00f57, in 4 min 16 s, with 1 fF from every node to ground (cshunt). It met test_bias_ratio at the three hot crossings and stopped at the three cold ones, where ngspice gave up with 'timestep too small' on a clock edge at a stack node of the sequencer's cells, as it once did at slow_cold. Two mends were tried on a copy of the testbench. A 1 Tohm shunt from every node (rshunt) on top of the 1 fF let ff_cold_high_supply through, and the other two stopped at other edges. A cshunt of 5 fF instead of 1 fF let all three through. The testbench now carries 5 fF, and it was run again at the six crossings on a clean clone of commit 28c5575 with only that option changed (`signoff sim -j 3 crossings/crossings.toml dac`, the cold and the hot crossings in two runs of 6 min 53 s and 4 min 36 s on three cores).
 
-| Crossing | ratio_error_pct, worst code | rshunt of 1 Tohm added |
-|---|---|---|
-| ss_cold_high_supply | stopped at 800.001 us (node _52_) | stopped at 275.001 us (node _52_) |
-| ss_hot_low_supply | 1.143%, code 5 | not run |
-| ff_hot_low_supply | 1.160%, code 5 | not run |
-| ff_cold_high_supply | stopped at 575.001 us (node _34_) | 1.285%, code 5 |
-| ss_cold_fast_passives | stopped at 575.001 us (node _31_) | stopped at 75.0006 us |
-| ff_hot_slow_passives | 1.383%, code 1 | not run |
-| Limit | 5% | |
+| Crossing | cshunt 1 fF | 1 fF and rshunt of 1 Tohm | cshunt 5 fF |
+|---|---|---|---|
+| ss_cold_high_supply | stopped at 800.001 us (node _52_) | stopped at 275.001 us (node _52_) | 1.208%, code 5 |
+| ss_hot_low_supply | 1.143%, code 5 | not run | 1.143%, code 5 |
+| ff_hot_low_supply | 1.160%, code 5 | not run | 1.160%, code 5 |
+| ff_cold_high_supply | stopped at 575.001 us (node _34_) | 1.285%, code 5 | 1.248%, code 5 |
+| ss_cold_fast_passives | stopped at 575.001 us (node _31_) | stopped at 75.0006 us | 1.117%, code 2 |
+| ff_hot_slow_passives | 1.383%, code 1 | not run | 1.384%, code 1 |
+| Limit | 5% | | 5% |
 
-No block failed and no row was missed where a testbench ran, so no crossing is kept as a row of the sign-off configuration. The cold stops of the clocked dac testbench stand in signoff/pending. The current DAC alone meets its ratio at slow_cold in its own configuration, and the clocked testbench runs at the three sign-off corners.
+The extra capacitance carries no DC current and moved no figure at the three sign-off corners: with 5 fF the same testbench read 1.1647%, 1.1175% and 1.3699% at typical, slow_cold and fast_hot (`signoff sim -j 3 signoff/astmic.toml dac`, 5 min 26 s), against 1.1648%, 1.1179% and 1.3698% with 1 fF in the last full sign-off run.
+
+No block failed and no row was missed at any crossing, so no crossing is kept as a row of the sign-off configuration. The current DAC alone meets its ratio at slow_cold in its own configuration as well.
