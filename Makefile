@@ -13,7 +13,7 @@ export KLAYOUT_PATH
 
 .PHONY: all layout test pytest signoff demo sim crossings clean
 
-all: build/sequencer.spice $(DRAWN:%=build/layout/%.gds)
+all: build/sequencer.spice $(DRAWN:%=build/layout/%.gds) build/astmic.osdi
 
 STDCELL_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
@@ -27,6 +27,10 @@ build/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.ys build/stdcell_
 
 build/sequencer.spice: build/sequencer.json scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py build/sequencer.json build/sequencer.spice
+
+build/astmic.osdi: models/astmic.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # drawn blocks and their pictures
 build/layout/%.gds: layout/%.py
