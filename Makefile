@@ -11,7 +11,7 @@ DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/render.py,$(wildcard layou
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all layout test pytest signoff demo sim crossings clean
+.PHONY: all layout test pytest signoff demo sim crossings chirp thd_record noise_record clean
 
 all: build/sequencer.spice $(DRAWN:%=build/layout/%.gds) build/astmic.osdi
 
@@ -64,6 +64,29 @@ sim: all
 CROSSINGS := ss_cold_high_supply,ss_hot_low_supply,ff_hot_low_supply,ff_cold_high_supply,ss_cold_fast_passives,ff_hot_slow_passives
 crossings: all
 	signoff sim -j $(JOBS) crossings/crossings.toml gain thd stability lshift dac --corner $(CROSSINGS) | tee build/crossings.log
+
+# recorded runs of the fitted model, outside CI
+# Each corner's fit is copied out of its run folder, because every signoff sim empties the folder of its bench.
+MODEL_CORNERS := typical slow_cold fast_hot
+MODEL_FITS := $(MODEL_CORNERS:%=build/model/%/model_card.sp)
+
+build/model/%/model_card.sp:
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) model --corner $* | tee $(@D)/signoff.log
+	cp build/signoff/astmic.sim.model/spec/model/$*/model_card.sp build/signoff/astmic.sim.model/spec/model/$*/header.spice $(@D)/
+
+# one fit at a time under make -j, as they share the run folder
+build/model/slow_cold/model_card.sp: | build/model/typical/model_card.sp
+build/model/fast_hot/model_card.sp: | build/model/slow_cold/model_card.sp
+
+chirp: all $(MODEL_FITS)
+	$(PYTHON) -m measure.records chirp --document doc/chirp.md --plot doc/chirp.png
+
+thd_record: all $(MODEL_FITS)
+	$(PYTHON) -m measure.records thd --document doc/model_thd.md
+
+noise_record: all $(MODEL_FITS)
+	$(PYTHON) -m measure.records noise --document doc/model_noise.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,65 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import records
+from measure.waves import MeasurementError
+
+# a code's bandwidth rises by 12^(1/15) a step from 333 Hz
+BANDWIDTHS = [333.3 * 12 ** (code / 15) for code in range(16)]
+
+
+def test_code_follows_the_tone_with_margin():
+    for margin in records.MARGINS:
+        rises = records.code_rises(BANDWIDTHS, margin)
+        time = np.linspace(0, records.DURATION_S, 2001)
+        codes = records.code_at(time, rises)
+        tone = records.chirp_frequency(time)
+        for when, code, frequency in zip(time, codes, tone):
+            covered = [index for index, width in enumerate(BANDWIDTHS) if width >= margin * frequency * (1 + 1e-9)]
+            expected = covered[0] if covered else 15
+            near_edge = any(rise is not None and abs(when - rise) < 1e-6 for rise in rises)
+            assert code == expected or near_edge
+
+
+def test_code_starts_at_zero_and_reaches_fifteen():
+    rises = records.code_rises(BANDWIDTHS, 2)
+    assert records.code_at([0.0], rises)[0] == 0
+    assert records.code_at([records.DURATION_S], rises)[0] == 15
+    # with m = 1, code 15 covers the tone up to 4 kHz, so its pin 14 rises only once the tone passes f(14)
+    assert records.code_rises(BANDWIDTHS, 1)[14] == pytest.approx(records.DURATION_S * math.log(BANDWIDTHS[14] / 100) / math.log(40))
+
+
+def test_falling_bandwidths_fail():
+    with pytest.raises(MeasurementError, match="rise with the code"):
+        records.code_rises(BANDWIDTHS[::-1], 1)
+
+
+def test_code_sources_hold_each_pin():
+    text = records.code_sources([0.0, 1.5] + [None] * 13, 1.2)
+    assert "Va0 a0 0 1.2\n" in text
+    assert "Va1 a1 0 pwl(0 0 1.5 0 1.500001 1.2)" in text
+    assert "Va14 a14 0 0\n" in text
+    assert "Va16 a16 0 0" in text
+
+
+def test_tone_gain_and_current_fraction():
+    time = np.linspace(0, 0.5, 200001)
+    # 3 dB down and lagging by 40 degrees, on an offset
+    out = 1.65 + 10 ** (17 / 20) * records.LEVEL_VRMS * math.sqrt(2) * np.sin(records.chirp_phase(time) - math.radians(40))
+    current = np.where(time < 0.25, 10e-6, 30e-6)
+    figures = records.chirp_figures(time, out, current, 40e-6)
+    assert figures["mean_loss_db"] == pytest.approx(3.0, abs=0.01)
+    assert figures["worst_loss_db"] == pytest.approx(3.0, abs=0.01)
+    assert figures["fraction"] == pytest.approx((10 * 0.2 + 30 * 0.25) / 0.45 / 40, rel=0.01)
+
+
+def test_unknown_corner_and_missing_fit_fail(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SystemExit) as stop:
+        records.main(["chirp", "--corners", "nokit"])
+    assert stop.value.code == 1
+    assert "unknown corner nokit" in capsys.readouterr().err
+    monkeypatch.setattr(records, "FIT_FOLDER", tmp_path)
+    with pytest.raises(MeasurementError, match="no fit"):
+        records.read_corner("typical")
