@@ -8,6 +8,7 @@
 Bsource src vcm v = 0.11313708 * sin(6.2831853 * 100 * 8.4 / ln(40) * (exp(time * ln(40) / 8.4) - 1))
 
 .control
+set num_threads=1
 pre_osdi astmic.osdi
 set wr_singlescale
 set wr_vecnames

@@ -18,6 +18,7 @@ Ctest test 0 10p
 .include model_code.sp
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let code = 0

@@ -11,6 +11,7 @@ xdut vdd 0 vdl iref vcm inp vcm out test a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a
 Vsource src vcm dc 0 ac 1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac lin 1 1k 1k

@@ -10,6 +10,7 @@ Vvdl vdl 0 {vdl}
 .include static_code.sp
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let code = 0

@@ -8,6 +8,7 @@
 Vsource src vcm dc 0 ac 1
 
 .control
+set num_threads=1
 pre_osdi astmic.osdi
 set wr_singlescale
 set wr_vecnames

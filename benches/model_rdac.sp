@@ -11,6 +11,7 @@ Vfb fb 0 dc {vdd/2} ac 1
 .include model_code.sp
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let code = 0

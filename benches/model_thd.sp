@@ -8,6 +8,7 @@
 Vsource src vcm dc 0 sin(0 {millivolts*1e-3*sqrt(2)} {tone})
 
 .control
+set num_threads=1
 pre_osdi astmic.osdi
 set wr_singlescale
 set wr_vecnames
