@@ -87,8 +87,9 @@ def chirp_figures(time, out, supply_current, top_current):
         raise MeasurementError("the run is too short for the chirp windows")
     losses = np.array([20.0 - tone_gain(time, out, start, start + WINDOW_S) for start in starts])
     _, current = tone.uniform(time, supply_current, SETTLE_S, float(time[-1]), 100000)
+    worst = int(np.argmax(losses))
     return {"fraction": float(np.mean(current)) / top_current, "mean_loss_db": float(np.mean(losses)),
-            "worst_loss_db": float(np.max(losses)), "window_starts": starts, "losses": losses}
+            "worst_loss_db": float(losses[worst]), "worst_hz": float(chirp_frequency(starts[worst] + WINDOW_S / 2))}
 
 
 def read_corner(corner):
@@ -135,7 +136,7 @@ def chirp(corners):
             figures |= {"bandwidths": widths, "rises": rises, "time": time[::50], "current": -column(table, "i(vvdd)", "chirp")[::50]}
             results[corner, margin] = figures
             print(f"{corner} m={margin}: current fraction {figures['fraction']:.3f}, gain loss mean {figures['mean_loss_db']:.2f} dB, "
-                  f"worst {figures['worst_loss_db']:.2f} dB, f(15) {widths[15]:.0f} Hz")
+                  f"worst {figures['worst_loss_db']:.2f} dB at {figures['worst_hz']:.0f} Hz, f(15) {widths[15]:.0f} Hz")
     return results
 
 
@@ -186,13 +187,13 @@ def chirp_document(results, corners, command):
              f"The gain loss is 20 dB less the tone's gain, fitted on the chirp's phase in windows of {WINDOW_S * 1e3:g} ms after the first "
              f"{SETTLE_S * 1e3:g} ms.", "",
              "## Results", "",
-             "| Corner | m | f(15) (Hz) | Current fraction | Mean gain loss (dB) | Worst gain loss (dB) |",
-             "|---|---|---|---|---|---|"]
+             "| Corner | m | f(15) (Hz) | Current fraction | Mean gain loss (dB) | Worst gain loss (dB) | Tone at the worst (Hz) |",
+             "|---|---|---|---|---|---|---|"]
     for corner in corners:
         for margin in MARGINS:
             figures = results[corner, margin]
             lines.append(f"| {corner} | {margin} | {figures['bandwidths'][15]:.0f} | {figures['fraction']:.3f} | "
-                         f"{figures['mean_loss_db']:.2f} | {figures['worst_loss_db']:.2f} |")
+                         f"{figures['mean_loss_db']:.2f} | {figures['worst_loss_db']:.2f} | {figures['worst_hz']:.0f} |")
     lines += ["", "![Tone, code and vdd current against time at the typical corner](chirp.png)", "",
               "## Run", "", run_line(command), ""]
     return "\n".join(lines)

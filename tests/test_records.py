@@ -52,7 +52,19 @@ def test_tone_gain_and_current_fraction():
     figures = records.chirp_figures(time, out, current, 40e-6)
     assert figures["mean_loss_db"] == pytest.approx(3.0, abs=0.01)
     assert figures["worst_loss_db"] == pytest.approx(3.0, abs=0.01)
+    assert 100 < figures["worst_hz"] < 100 * 40 ** (0.5 / records.DURATION_S)
     assert figures["fraction"] == pytest.approx((10 * 0.2 + 30 * 0.25) / 0.45 / 40, rel=0.01)
+
+
+def test_worst_loss_is_found_late_and_early():
+    time = np.linspace(0, 0.5, 200001)
+    clean = records.LEVEL_VRMS * math.sqrt(2) * 10 * np.sin(records.chirp_phase(time))
+    for dip in (0.13, 0.41):
+        # 6 dB down for one window
+        out = np.where((time >= dip) & (time < dip + records.WINDOW_S), clean / 2, clean)
+        figures = records.chirp_figures(time, out, np.full_like(time, 1e-6), 1e-6)
+        assert figures["worst_loss_db"] == pytest.approx(6.02, abs=0.3)
+        assert figures["worst_hz"] == pytest.approx(records.chirp_frequency(dip + records.WINDOW_S / 2), rel=0.02)
 
 
 def test_unknown_corner_and_missing_fit_fail(tmp_path, monkeypatch, capsys):
