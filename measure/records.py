@@ -185,7 +185,8 @@ def chirp_document(results, corners, command):
              "The bandwidth f(k) is the model's own -3 dB frequency against its gain at 20 Hz.", "",
              "The current fraction is the mean vdd current over the run, the reference current included, over that at the top code. "
              f"The gain loss is 20 dB less the tone's gain, fitted on the chirp's phase in windows of {WINDOW_S * 1e3:g} ms after the first "
-             f"{SETTLE_S * 1e3:g} ms.", "",
+             f"{SETTLE_S * 1e3:g} ms. Once the tone passes f(15)/m, the code stays at 15 and the loss grows to the end of "
+             "the chirp, which is where the worst loss falls wherever f(15)/m is under 4 kHz.", "",
              "## Results", "",
              "| Corner | m | f(15) (Hz) | Current fraction | Mean gain loss (dB) | Worst gain loss (dB) | Tone at the worst (Hz) |",
              "|---|---|---|---|---|---|---|"]
@@ -233,16 +234,17 @@ def noise_record(corners):
 def thd_document(rows, command):
     lines = ["# Model THD against input level", "",
              "The fitted Verilog-A model of each corner is driven through the 2.2 kohm source with 5 pF on out and 10 pF on the "
-             "test pin. Code 15 takes a 1 kHz tone and code 0 a 100 Hz tone, inside its 333 Hz bandwidth. THD is taken over "
-             "the last whole periods of the run. The model's only nonlinearity is the smooth clip at the output swing, so "
-             "these figures show where clipping starts and not the input quad's distortion, which the thd testbench gives.", "",
+             "test pin. Code 15 takes a 1 kHz tone and code 0 a 100 Hz tone, inside the bandwidth of code 0 at every corner. "
+             "THD is taken over the last whole periods of the run. The model's only nonlinearity is the smooth clip at the "
+             "output swing, so these figures show where clipping starts and not the input quad's distortion, which the thd "
+             "testbench gives. Figures under 0.0001% are the simulator's floor.", "",
              "## Results", "",
              "| Corner | Code | Tone (Hz) | " + " | ".join(f"{level} mVrms" for level in THD_LEVELS_MV) + " |",
              "|---|---|---|" + "---|" * len(THD_LEVELS_MV)]
     keys = list(dict.fromkeys((corner, code, frequency) for corner, code, frequency, _, _ in rows))
     for corner, code, frequency in keys:
         values = [value for row_corner, row_code, _, _, value in rows if (row_corner, row_code) == (corner, code)]
-        lines.append(f"| {corner} | {code} | {frequency:g} | " + " | ".join(f"{value:.3g}%" for value in values) + " |")
+        lines.append(f"| {corner} | {code} | {frequency:g} | " + " | ".join(f"{value:.3g}%" if value >= 1e-4 else "< 0.0001%" for value in values) + " |")
     lines += ["", "## Run", "", run_line(command), ""]
     return "\n".join(lines)
 
@@ -251,7 +253,9 @@ def noise_document(rows, command):
     lines = ["# Model input noise of every code", "",
              "The fitted Verilog-A model of each corner runs .noise with the 2.2 kohm source at every code. The table gives "
              "the input-referred density, the source included, and the noise integrated from 20 Hz to 4 kHz and from 20 Hz "
-             "to the code's own bandwidth f(k), the model's -3 dB frequency.", "",
+             "to the code's own bandwidth f(k), the model's -3 dB frequency. Above f(k) the model keeps its fitted white "
+             "density at the input, while the feedback network's noise falls there in the transistors, so the 20 Hz to 4 kHz "
+             "figures of the low codes read high. The own-band figures are the ones to compare with the noise testbench.", "",
              "## Results", "",
              "| Corner | Code | " + " | ".join(f"{point:g} Hz (nV/rtHz)" for point in NOISE_POINTS_HZ) +
              " | 20 Hz to 4 kHz (uVrms) | Own band (uVrms) | f(k) (Hz) |",
