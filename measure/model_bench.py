@@ -1,6 +1,4 @@
-"""The model bench: block runs at one corner, the fit of every code, and the model against the whole transistor circuit.
-
-Run by sign-off as a command bench, in the run folder that SIGNOFF_DIR names."""
+"""Block runs at one corner, the fit of every code, and the model against the whole transistor circuit."""
 
 import argparse
 import math
