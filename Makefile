@@ -11,9 +11,9 @@ DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/render.py,$(wildcard layou
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all layout test pytest signoff demo sim crossings logic flow datasheet clean
+.PHONY: all layout test pytest signoff demo sim crossings logic flow datasheet chirp thd_record noise_record clean
 
-all: build/sequencer.spice $(DRAWN:%=build/layout/%.gds)
+all: build/sequencer.spice $(DRAWN:%=build/layout/%.gds) build/astmic.osdi
 
 STDCELL_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
@@ -27,6 +27,10 @@ build/sequencer.json build/sequencer.v &: rtl/sequencer.sv scripts/synth_sequenc
 
 build/sequencer.spice: build/sequencer.json scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py build/sequencer.json build/sequencer.spice
+
+build/astmic.osdi: models/astmic.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # drawn blocks and their pictures
 build/layout/%.gds: layout/%.py
@@ -74,6 +78,29 @@ crossings: all
 SHEET_BUILD ?= build/signoff/astmic
 datasheet:
 	$(PYTHON) scripts/datasheet.py $(SHEET_BUILD) --run "$(RUN)" $(if $(SUPPLY),--supply $(SUPPLY) --supply-run "$(SUPPLY_RUN)")
+
+# recorded runs of the fitted model, outside CI
+# Each corner's fit is copied out of its run folder, because every signoff sim empties the folder of its bench.
+MODEL_CORNERS := typical slow_cold fast_hot
+MODEL_FITS := $(MODEL_CORNERS:%=build/model/%/model_card.sp)
+
+build/model/%/model_card.sp:
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) model --corner $* | tee $(@D)/signoff.log
+	cp build/signoff/astmic.sim.model/spec/model/$*/model_card.sp build/signoff/astmic.sim.model/spec/model/$*/header.spice $(@D)/
+
+# one fit at a time under make -j, as they share the run folder
+build/model/slow_cold/model_card.sp: | build/model/typical/model_card.sp
+build/model/fast_hot/model_card.sp: | build/model/slow_cold/model_card.sp
+
+chirp: all $(MODEL_FITS)
+	$(PYTHON) -m measure.records chirp --document doc/chirp.md --plot doc/chirp.png
+
+thd_record: all $(MODEL_FITS)
+	$(PYTHON) -m measure.records thd --document doc/model_thd.md
+
+noise_record: all $(MODEL_FITS)
+	$(PYTHON) -m measure.records noise --document doc/model_noise.md
 
 clean:
 	rm -rf build
