@@ -97,12 +97,12 @@ The plan was read against the specification before design work, and concrete cas
      - Model at fast_hot, 80 mVrms. Swing limits fitted at 3.0 V clip a tone peaking at 2.92 V at 3.6 V.
      - Risk for model_agreement.
      - Swing fitted at each corner's supply, kept as distances from the rails, and agreement taken small-signal.
-     - Not built yet; the model is listed in signoff/pending.
+     - Command testbench ``model`` at every corner (row ``model_agreement``): the DDA's swing is taken from a slow sine at the corner's own supply and given to the model as distances from the rails, and the gain is compared small-signal at 1 kHz. It read 0.0013 dB, 0.0022 dB and 0.0009 dB at typical, slow_cold and fast_hot (``signoff sim signoff/astmic.toml model``, one corner a run, 2026-12-23).
    * - DR18
      - Chirp with the code rule f(k) >= f. The tone sits 2.3 to 3 dB down for two thirds of the chirp.
      - Risk, the recorded target would show the gain not held.
      - The code rule carries a margin m and is clamped to code 15; the target reports m = 1 and m = 2.
-     - Not built yet; the chirp target is listed in signoff/pending.
+     - ``make chirp``, recorded in doc/chirp.md (2026-12-23). With m = 2 the current fraction is 0.482 at typical (0.583 at slow_cold, 0.359 at fast_hot) and the mean loss 1.06 dB, but the worst loss is 3.35 dB, not about 1 dB: above f(15)/2 the code stays at 15, and the chirp's last part lies above f(15) itself (3.83 kHz at typical, 2.55 kHz at slow_cold). The worst loss therefore falls at the end of the chirp, 5.48 dB at slow_cold. No limit applies.
    * - DR19
      - Code 15, mismatch. The rhigh units 0.5 um wide give about 0.11 dB of gain sigma, so 3 sigma is about 0.33 dB against 0.3 dB.
      - Likely to fail on some chips.
