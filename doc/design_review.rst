@@ -92,12 +92,12 @@ The plan was read against the specification before design work, and concrete cas
      - CI time. The last run's slowest group took 1148 s under the transient fallback, and the mismatch gain row, the fault and per-unit DAC devices add thousands of CPU seconds.
      - Likely to pass 30 minutes.
      - Static testbenches drive the level-shifter inputs directly (the sequencer's 680 MOS leave them), the mismatch gain row runs two codes, the fault is aimed at the gain testbench, and the fallback is cured first.
-     - The README's run line gives the time of the whole run with the extracted core: 10 min 45 s on 8 cores, the slowest testbench system at slow_cold (420 s).
+     - The README's run line gives the time of the whole run with the extracted core, the model, the logic and the flow: 15 min 35 s on 8 cores, the slowest testbench system at slow_cold (414 s), the model testbench about 160 s a corner.
    * - DR17
      - Model at fast_hot, 80 mVrms. Swing limits fitted at 3.0 V clip a tone peaking at 2.92 V at 3.6 V.
      - Risk for model_agreement.
      - Swing fitted at each corner's supply, kept as distances from the rails, and agreement taken small-signal.
-     - Command testbench ``model`` at every corner (row ``model_agreement``): the DDA's swing is taken from a slow sine at the corner's own supply and given to the model as distances from the rails, and the gain is compared small-signal at 1 kHz. It read 0.0013 dB, 0.0022 dB and 0.0009 dB at typical, slow_cold and fast_hot (``signoff sim signoff/astmic.toml model``, one corner a run, 2026-12-23).
+     - Command testbench ``model`` at every corner (row ``model_agreement``): the DDA's swing is taken from a slow sine at the corner's own supply and given to the model as distances from the rails, and the gain is compared small-signal at 1 kHz. It read 0.0013 dB, 0.0022 dB and 0.0009 dB at typical, slow_cold and fast_hot, in the clean-clone CI run named in the README as in single runs while the model was built.
    * - DR18
      - Chirp with the code rule f(k) >= f. The tone sits 2.3 to 3 dB down for two thirds of the chirp.
      - Risk, the recorded target would show the gain not held.

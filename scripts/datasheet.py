@@ -373,6 +373,17 @@ In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, what
 """
 
 
+def record_run(path):
+    """The run line under the heading Run of a recorded document."""
+    lines = Path(path).read_text().splitlines()
+    if "## Run" not in lines:
+        raise DatasheetError(f"{path}: no Run section")
+    for line in lines[lines.index("## Run") + 1:]:
+        if line.strip():
+            return line.strip()
+    raise DatasheetError(f"{path}: its Run section is empty")
+
+
 def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
     sheet = read_rows(config)
     values = read_values(build, sheet)
@@ -448,16 +459,31 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
                   f"Analog supply current against code at {_and(present)}"
                   + (f" (none at {_and(lacking)})" if lacking else "") + ".", ""]
 
-    # pictures made elsewhere
-    lines += ["## Layout and chirp", ""]
-    pictures = [("layout_dda.png", "Layout of the DDA"), ("layout_idac.png", "Layout of the current DAC"),
-                ("chirp.png", "Model chirp record (make chirp)")]
+    # pictures and records made elsewhere
+    lines += ["## Layout", ""]
     missing = []
-    for name, words in pictures:
+    for name, words in (("layout_dda.png", "Layout of the DDA"), ("layout_idac.png", "Layout of the current DAC")):
         if (folder / name).is_file():
-            lines += [f"![{words}]({name})", "", f"{words}.", ""]
+            lines += [f"![{words}]({name})", "", f"{words}, drawn from its GDS by make layout.", ""]
         else:
             missing.append(name)
+
+    lines += ["## Model records", "",
+              "The fitted Verilog-A model runs the records that are too long for CI. Each record gives its own run.", ""]
+    records = [("chirp.md", "Code-stepped chirp, current fraction and gain loss (make chirp)"),
+               ("model_thd.md", "THD against input level at codes 0 and 15 (make thd_record)"),
+               ("model_noise.md", "Input noise of every code (make noise_record)")]
+    for name, words in records:
+        if (folder / name).is_file():
+            lines.append(f"- [{words}]({name}). {record_run(folder / name)}")
+        else:
+            missing.append(name)
+    lines.append("")
+    if (folder / "chirp.png").is_file() and (folder / "chirp.md").is_file():
+        lines += ["![Model chirp](chirp.png)", "",
+                  f"Tone, code and supply current of the model chirp. Run: {record_run(folder / 'chirp.md')}", ""]
+    else:
+        missing.append("chirp.png")
     if missing:
         lines += [f"Not present in {folder} when this datasheet was generated: {', '.join(missing)}.", ""]
 

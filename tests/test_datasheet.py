@@ -118,3 +118,24 @@ def test_command_line_fails_with_a_message(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         datasheet.main([str(tmp_path / "nothing"), "--run", " "])
     assert stop.value.code == 2
+
+
+def test_chirp_caption_names_its_record_run(tmp_path):
+    build = write_build(tmp_path / "run")
+    output = tmp_path / "doc" / "datasheet.md"
+    output.parent.mkdir()
+    (output.parent / "chirp.png").write_bytes(b"")
+    (output.parent / "chirp.md").write_text("# Chirp\n\n## Results\n\nnone\n\n## Run\n\nMade on day 2 by make chirp.\n")
+    _, missing = datasheet.write_sheet(build, "test run 1", CONFIG, output)
+    text = output.read_text()
+    assert "Tone, code and supply current of the model chirp. Run: Made on day 2 by make chirp." in text
+    assert "chirp.png" not in missing and "chirp.md" not in missing
+    assert "model_thd.md" in missing
+
+
+@pytest.mark.parametrize("text", ["# Chirp\n\nno run here\n", "# Chirp\n\n## Run\n\n"])
+def test_record_without_run_fails(tmp_path, text):
+    record = tmp_path / "chirp.md"
+    record.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="Run section"):
+        datasheet.record_run(record)
