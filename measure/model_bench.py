@@ -66,7 +66,7 @@ def _mean_tail(table, name, where):
 def fit(folder, supply):
     """Every parameter of the model from the block tables in folder, with the lines to print."""
     parameters = {key: [] for key in model_fit.PER_CODE}
-    capacitances, lines = [], []
+    capacitances, leakages, lines = [], [], []
     worst = {"feedback": 0.0, "amplifier": 0.0, "noise": 0.0}
     for code in model_fit.CODES:
         table, where = _table(folder, f"rdac_{code}")
@@ -96,6 +96,7 @@ def fit(folder, supply):
         table, where = _table(folder, f"supply_{code}", rows=1)
         logic, logic_where = _table(folder, f"logic_{code}")
         iq = -float(column(table, "i(vvdd)", where)[0]) - _mean_tail(logic, "i(vvdd)", logic_where)
+        leakages.append(-_mean_tail(logic, "i(vvdl)", logic_where))
         if iq <= 0:
             raise MeasurementError(f"{where}: the analog supply sinks current")
         parameters["iq"].append(iq)
@@ -114,8 +115,7 @@ def fit(folder, supply):
         lows.append(low)
         highs.append(high)
     parameters["swing_low"], parameters["swing_high"] = max(lows), max(highs)
-    leakage = [-_mean_tail(read_table(folder / f"logic_{code}.txt"), "i(vvdl)", f"logic_{code}") for code in model_fit.CODES]
-    parameters["ivdl"] = max(leakage)
+    parameters["ivdl"] = max(leakages)
 
     lines += [figure("cf_pf", parameters["cf"] * 1e12), figure("cf_spread_pct", 100 * spread),
               figure("swing_low_v", parameters["swing_low"]), figure("swing_high_v", parameters["swing_high"]),

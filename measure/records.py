@@ -131,9 +131,9 @@ def chirp(corners):
             (folder / "chirp_code.sp").write_text(code_sources(rises, vdl))
             simulate(folder, "model_chirp")
             table = read_table(folder / "chirp.txt")
-            time = column(table, "time", "chirp")
-            figures = chirp_figures(time, column(table, "v(out)", "chirp"), -column(table, "i(vvdd)", "chirp"), top_current)
-            figures |= {"bandwidths": widths, "rises": rises, "time": time[::50], "current": -column(table, "i(vvdd)", "chirp")[::50]}
+            time, current = column(table, "time", "chirp"), -column(table, "i(vvdd)", "chirp")
+            figures = chirp_figures(time, column(table, "v(out)", "chirp"), current, top_current)
+            figures |= {"bandwidths": widths, "rises": rises, "time": time[::50], "current": current[::50]}
             results[corner, margin] = figures
             print(f"{corner} m={margin}: current fraction {figures['fraction']:.3f}, gain loss mean {figures['mean_loss_db']:.2f} dB, "
                   f"worst {figures['worst_loss_db']:.2f} dB at {figures['worst_hz']:.0f} Hz, f(15) {widths[15]:.0f} Hz")
