@@ -33,9 +33,10 @@ build/astmic.osdi: models/astmic.va
 	openvaf $< -o $@
 
 # drawn blocks and their pictures
+# The kit's PCell library writes its preprocessed modules under TMPDIR, so each script gets its own under make -j.
 build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/$*.py $@
+	scratch=$$(mktemp -d); TMPDIR=$$scratch $(PYTHON_EXE) layout/$*.py $@; rm -rf $$scratch
 
 doc/layout_%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
