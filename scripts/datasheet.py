@@ -25,6 +25,8 @@ TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status
 
 # benches that are not transistor decks; every other bench simulates the core
 SOURCES = {"model": "model", "logic": "RTL and gate netlist", "flow": "routed layout"}
+CORE = "transistor core"
+STATUS_WORDS = ("met", "missed", "measured", "not measured")
 
 
 class DatasheetError(Exception):
@@ -73,7 +75,18 @@ class Sheet:
     corners: list
     typical: str
     rows: list
-    core: str
+    extracted: list
+    schematics: list
+
+    @property
+    def core(self):
+        """The blocks of the transistor benches, as the configuration gives them to sign-off."""
+        words = []
+        if self.extracted:
+            words.append(f"{_and(self.extracted)} extracted from {'its layout' if len(self.extracted) == 1 else 'their layouts'}")
+        if self.schematics:
+            words.append(f"{_and(self.schematics)} as {'a schematic' if len(self.schematics) == 1 else 'schematics'} with estimated wire loads")
+        return " and ".join(words)
 
 
 def read_toml(path):
@@ -98,7 +111,9 @@ def read_rows(config_path):
         raise DatasheetError(f"{config['include']}: no corners, or none at the tt process")
 
     decks = {bench["name"] for bench in config.get("bench", []) if "deck" in bench}
-    core = "extracted core" if any("layout" in cell for cell in config.get("cell", [])) else "schematic"
+    cells = list(config.get("library", {}).get("cells", []))
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    cells += [name for name in drawn if name not in cells]
     rows = []
     for own, entries in ((False, limits.get("spec", [])), (True, config.get("spec", []))):
         for entry in entries:
@@ -106,20 +121,20 @@ def read_rows(config_path):
                       unit=entry.get("unit", ""), min=entry.get("min"), max=entry.get("max"),
                       stretch=entry.get("stretch", False), samples=entry.get("samples", 0), own=own)
             row.corners = tuple(entry.get("corners") or ([typical[0]] if row.samples else corners))
-            row.source = SOURCES.get(row.bench) or (core if row.bench in decks else "")
+            row.source = SOURCES.get(row.bench) or (CORE if row.bench in decks else "")
             if not row.source:
                 raise DatasheetError(f"row {row.name}: bench {row.bench} is neither a deck of {config_path} nor one of {', '.join(SOURCES)}")
             rows.append(row)
-    return Sheet(corners, typical[0], rows, core)
+    return Sheet(corners, typical[0], rows, [name for name in cells if name in drawn], [name for name in cells if name not in drawn])
 
 
 def read_values(build, sheet):
-    """{(row, corner): [(value, qualifier)]} from spec/values.csv."""
+    """{(row, corner): [(value, qualifier)]} and {row: [netlist]} from spec/values.csv, netlists as sign-off wrote them."""
     path = Path(build) / "spec" / "values.csv"
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file; give the folder of a sign-off build")
     rows = {row.name: row for row in sheet.rows}
-    values = {}
+    values, netlists = {}, {}
     with open(path, newline="") as stream:
         lines = list(csv.reader(stream))
     if not lines or lines[0] != CSV_HEADER:
@@ -127,7 +142,9 @@ def read_values(build, sheet):
     for number, line in enumerate(lines[1:], start=2):
         if len(line) != len(CSV_HEADER):
             raise DatasheetError(f"{path}: line {number} has {len(line)} fields, not {len(CSV_HEADER)}")
-        name, where, text, unit, _ = line
+        name, where, text, unit, netlist = line
+        if not netlist.strip():
+            raise DatasheetError(f"{path}: line {number} names no netlist")
         if name not in rows:
             raise DatasheetError(f"{path}: line {number} names row {name}, which the configuration does not have")
         if unit != rows[name].unit:
@@ -143,11 +160,13 @@ def read_values(build, sheet):
             raise DatasheetError(f"{path}: line {number} is at '{where}', which names none of the corners {', '.join(sheet.corners)}")
         qualifier = "sample" if match[2] else match[3] or ""
         values.setdefault((name, match[1]), []).append((value, qualifier))
-    return values
+        if netlist not in netlists.setdefault(name, []):
+            netlists[name].append(netlist)
+    return values, netlists
 
 
 def read_statuses(build, sheet):
-    """{row: status} from spec/table.md, whose rows must follow the configuration's with the same limits."""
+    """{row: status as sign-off wrote it} from spec/table.md, whose rows must follow the configuration's with the same limits."""
     path = Path(build) / "spec" / "table.md"
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file; give the folder of a sign-off build")
@@ -167,10 +186,9 @@ def read_statuses(build, sheet):
             raise DatasheetError(f"{path}: the row '{about}' stands where the configuration has {row.name} ('{row.about}')")
         if limit != row.signoff_limit:
             raise DatasheetError(f"{path}: {row.name} was judged against '{limit}', while the limits file says '{row.signoff_limit}'")
-        word = status.replace(" (stretch)", "").replace(" on the schematic", "")
-        if word not in ("met", "missed", "measured", "not measured"):
+        if not re.match(rf"({'|'.join(STATUS_WORDS)})( |$)", status):
             raise DatasheetError(f"{path}: {row.name} has the status '{status}'")
-        statuses[row.name] = "not run" if word == "not measured" else word
+        statuses[row.name] = status
     return statuses
 
 
@@ -240,10 +258,10 @@ def table(header, lines):
     return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + ["| " + " | ".join(line) + " |" for line in lines]
 
 
-def row_table(sheet, rows, values, statuses):
-    header = ["Row", "Quantity", "Limit", *sheet.corners, "Source", "Sign-off"]
+def row_table(sheet, rows, values, netlists, statuses):
+    header = ["Row", "Quantity", "Limit", *sheet.corners, "Source", "Netlist", "Sign-off"]
     return table(header, [[row.name, row.about, row.limit, *(cell(row, corner, values) for corner in sheet.corners),
-                           row.source, statuses[row.name]] for row in rows])
+                           row.source, ", ".join(netlists.get(row.name, [])) or "none", statuses[row.name]] for row in rows])
 
 
 def plot_gain(responses, path):
@@ -386,7 +404,7 @@ def record_run(path):
 
 def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
     sheet = read_rows(config)
-    values = read_values(build, sheet)
+    values, netlists = read_values(build, sheet)
     statuses = read_statuses(build, sheet)
     folder = Path(output).parent
     stem = Path(output).stem
@@ -395,7 +413,7 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
     # code table
     frequencies = {corner: corner_frequencies(corner_folder(build, "gain", corner)) for corner in sheet.corners}
     lines += ["## Code table", "",
-              f"f(k) is the -3 dB frequency of each code from the gain testbench on the {sheet.core}. "
+              f"f(k) is the -3 dB frequency of each code from the gain testbench, with {sheet.core}. "
               "The current ratio is the DAC's ideal level.", ""]
     lines += table(["k", "I(k)/I15", *(f"f(k) {corner} (Hz)" for corner in sheet.corners)],
                    [[str(code), f"{12 ** ((code - TOP) / TOP):.3f}", *(f"{frequencies[corner][code]:.0f}" for corner in sheet.corners)]
@@ -407,14 +425,15 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
     stretch = [row for row in sheet.rows if row.stretch]
     own = [row for row in sheet.rows if row.own and not row.stretch]
     lines += ["## Performance", "",
-              "Limits are the specification's. The extracted core is the DDA and the current DAC extracted from their layouts, "
-              "with the other blocks as schematics with estimated wire loads. A figure outside its limit is printed in bold as missed, "
+              f"Limits are the specification's. The transistor testbenches of this run simulate {sheet.core}. "
+              "The Netlist and Sign-off columns quote sign-off's netlist and status as written, and sign-off judges a run in which "
+              "any block is still a schematic as on the schematic. A figure outside its limit is printed in bold as missed, "
               "and a row that is held at fewer corners reads not run at the others. Sign-off gives the row's status over all its corners.", ""]
-    lines += row_table(sheet, binding, values, statuses)
+    lines += row_table(sheet, binding, values, netlists, statuses)
     lines += ["", f"Run: {run}.", "", "### Stretch rows", "", "These rows are printed and gate nothing.", ""]
-    lines += row_table(sheet, stretch, values, statuses)
+    lines += row_table(sheet, stretch, values, netlists, statuses)
     lines += ["", f"Run: {run}.", "", "### Project rows", "", "These rows are the project's own, beyond the specification.", ""]
-    lines += row_table(sheet, own, values, statuses)
+    lines += row_table(sheet, own, values, netlists, statuses)
     lines += ["", f"Run: {run}.", ""]
 
     # supply current against code

@@ -59,9 +59,11 @@ def test_known_build_gives_known_figures(tmp_path):
         frequencies = [float(value) for value in cells[2:5]]
         assert frequencies == pytest.approx([pole_hz(corner, code) for corner in CORNERS], rel=0.01)
     assert table_rows(text, "gain_20hz_min")[0][3:6] == ["19.983", "19.963", "19.997"]
-    assert table_rows(text, "noise_top")[0][3:] == ["5.0725", "4.8101", "**12.5, missed**", "extracted core", "missed"]
+    assert table_rows(text, "noise_top")[0][3:] == ["5.0725", "4.8101", "**12.5, missed**", "transistor core", "schematic", "missed on the schematic"]
     assert table_rows(text, "power_top")[0][3:6] == ["140.69", "not run", "not run"]
-    assert table_rows(text, "model_agreement")[0][3:] == ["not run"] * 3 + ["model", "not run"]
+    assert table_rows(text, "model_agreement")[0][3:] == ["not run"] * 3 + ["model", "none", "not measured"]
+    assert "simulate dda extracted from its layout and idac and rdac as schematics with estimated wire loads." in text
+    assert "from the gain testbench, with dda extracted from its layout and idac and rdac as schematics" in text
     assert table_rows(text, "gain_mismatch")[0][3] == "19.939 to 20.078 (3 samples)"
     assert table_rows(text, "dynamic_range")[0][5] == "**80.5, missed**"
 
@@ -81,6 +83,15 @@ def test_sample_range_in_both_orders(values):
     assert datasheet.cell(row, "typical", {("spread", "typical"): wide}) == "**19.65 to 20.35 (2 samples), missed**"
 
 
+@pytest.mark.parametrize("status", ["met on the schematic", "missed on the schematic (stretch)", "met", "not measured"])
+def test_status_is_quoted_as_written(tmp_path, status):
+    build = write_build(tmp_path / "run")
+    table = build / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| met on the schematic |", f"| {status} |", 1))
+    datasheet.write_sheet(build, "test run 1", CONFIG, tmp_path / "datasheet.md")
+    assert table_rows((tmp_path / "datasheet.md").read_text(), "gain_20hz_min")[0][-1] == status
+
+
 def test_supply_from_a_second_build_is_named(tmp_path):
     build = write_build(tmp_path / "run", supply_corners=())
     other = write_build(tmp_path / "other", supply_corners=("typical", "fast_hot"))
@@ -98,6 +109,8 @@ def test_supply_from_a_second_build_is_named(tmp_path):
     (lambda spec: (spec / "values.csv").write_text("row,where,value,unit,netlist\nnoise_top,typical,5.1e,uVrms,schematic\n"), "not a number"),
     (lambda spec: (spec / "values.csv").write_text("row,where,value,unit,netlist\nnoise_top,nominal,5.1,uVrms,schematic\n"), "names none of the corners"),
     (lambda spec: (spec / "values.csv").write_text("row,where,value,unit,netlist\nnoise_top,typical,5.1,mV,schematic\n"), "gives noise_top in 'mV'"),
+    (lambda spec: (spec / "values.csv").write_text("row,where,value,unit,netlist\nnoise_top,typical,5.1,uVrms,\n"), "names no netlist"),
+    (lambda spec: (spec / "table.md").write_text((spec / "table.md").read_text().replace("| met on the schematic |", "| passed |", 1)), "has the status 'passed'"),
     (lambda spec: (spec / "table.md").write_text((spec / "table.md").read_text().replace("at most 10", "at most 12")), "judged against 'at most 12'"),
     (lambda spec: (spec / "table.md").write_text("\n".join((spec / "table.md").read_text().splitlines()[:-1])), "5 rows"),
     (lambda spec: (spec / "gain" / "slow_cold" / "gain_3.txt").unlink(), "gain_3.txt: no such table"),

@@ -1,5 +1,8 @@
 include = "tests/cases/datasheet/limits.toml"
 
+[library]
+cells = ["dda", "idac", "rdac"]
+
 [[cell]]
 name = "dda"
 layout = "build/layout/dda.gds"
