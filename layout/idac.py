@@ -65,7 +65,9 @@ offsets = {name: [] for name, _, _ in segments}
 
 # an odd segment takes a triple a, b, -(a + b) and its partner the mirrored triple
 odd = [name for name, count, _ in segments if count % 2]
-triples = [(1, 2), (4, 5), (6, 8), (7, 10), (11, 12)]
+# The first two triples sit far out, because they make up all of segments 0 and 1 and most of segment 3.
+# Their mean square offset is about the array's, so a bowed gradient cancels as well as a linear one.
+triples = [(72, 1), (71, 3), (6, 8), (7, 10), (11, 12)]
 assert len(odd) == 2 * len(triples)
 used = set()
 for (first, second), (a, b) in zip(zip(odd[::2], odd[1::2]), triples):
@@ -136,6 +138,7 @@ for net, x in bus_x.items():
 switch = pcell("nmosHV", w="0.6u", l="0.5u", ng=1)
 resistor = pcell("rhigh", w="0.5u", l="98u", b=9)
 capacitor = pcell("cmim", w="25.8u", l="25.8u")
+diode = pcell("dantenna", w="0.78u", l="0.78u")
 for k in range(len(COUNTS)):
     row, column = divmod(k, 3)
     gate_y = round(ROW_PITCH * row + column * ROW_PITCH / 3 + 6.75, 1)
@@ -143,8 +146,10 @@ for k in range(len(COUNTS)):
 
     # switch: drain on ibias, source to its segment's bus, gate contact above
     place(switch, SWITCH_X, y)
-    box("metal1", bus_x["ibias"] - 0.15, y + 0.15, SWITCH_X + 0.23, y + 0.45)
-    via("via1", bus_x["ibias"], y + 0.3)
+    # The drain strap is on Metal2, so it never meets the Metal1 of an ibias unit row on the grid below.
+    box("metal2", bus_x["ibias"] - 0.15, y + 0.15, SWITCH_X + 0.3, y + 0.45)
+    box("metal1", SWITCH_X - 0.05, y + 0.1, SWITCH_X + 0.23, y + 0.5)
+    via("via1", SWITCH_X + 0.12, y + 0.3)
     box("metal1", SWITCH_X + 0.95, y + 0.1, SWITCH_X + 1.6, y + 0.5)
     box("metal2", SWITCH_X + 1.15, y + 0.1, SWITCH_X + 1.6, y + 0.5)
     via("via1", SWITCH_X + 1.38, y + 0.3)
@@ -155,6 +160,11 @@ for k in range(len(COUNTS)):
     via("cont", SWITCH_X + 0.59, gate_y, 0.16)
     box("metal1", SWITCH_X + 0.44, gate_y - 0.15, SWITCH_X + 0.74, gate_y + 0.15)
     via("via1", SWITCH_X + 0.59, gate_y)
+
+    # antenna diode above the gate contact, since the gate otherwise reaches the top plate only through rhigh
+    place(diode, SWITCH_X + 0.2, gate_y + 0.45)
+    box("metal1", SWITCH_X + 0.15, gate_y + 0.4, SWITCH_X + 1.03, gate_y + 1.28)
+    box("metal1", SWITCH_X + 0.44, gate_y, SWITCH_X + 0.74, gate_y + 0.4)
 
     # gate line to the resistor, with the capacitor's stack on the way
     box("metal2", SWITCH_X + 0.44, gate_y - 0.15, RESISTOR_X - 0.13, gate_y + 0.15)
