@@ -89,7 +89,8 @@ rows = {}
 for name, count, net in segments:
     assert len(offsets[name]) == count
     centroid = sum(offsets[name]) / count
-    print(f"{name:12s} {count:3d} units, centroid {centroid * PITCH:+.3f} um from the centre row")
+    print(f"{name:12s} {count:3d} units, rows {min(offsets[name]):+4d} to {max(offsets[name]):+4d}, "
+          f"centroid {centroid * PITCH:+.3f} um from the centre row")
     assert centroid == 0
     rows.update({offset: net for offset in offsets[name]})
 assert len(rows) == 2 * HALF

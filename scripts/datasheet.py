@@ -24,7 +24,7 @@ CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
 # benches that are not transistor decks; every other bench simulates the core
-SOURCES = {"model": "model", "logic": "RTL and gate netlist", "flow": "routed layout"}
+SOURCES = {"model": "model", "logic": "RTL and gate netlist", "flow": "routed layout", "antenna": "drawn layouts"}
 
 
 class DatasheetError(Exception):

@@ -139,3 +139,10 @@ def test_record_without_run_fails(tmp_path, text):
     record.write_text(text)
     with pytest.raises(datasheet.DatasheetError, match="Run section"):
         datasheet.record_run(record)
+
+
+def test_every_row_of_the_project_has_a_source():
+    sheet = datasheet.read_rows(ROOT / "signoff" / "astmic.toml")
+    sources = {row.name: row.source for row in sheet.rows}
+    assert sources["antenna_errors"] == "drawn layouts"
+    assert sources["gain_20hz_min"] == sheet.core

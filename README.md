@@ -51,15 +51,18 @@ Figures are from the run named under the table. The transistor rows come from th
 | flow_violations (routing, antenna and unrouted nets) | 0 | 0 | not run | not run |
 | flow_slack_slow, flow_slack_fast (worst setup or hold slack, 5% derate) | 0 ns | 0.281 ns, 0.109 ns | not run | not run |
 | flow_period, flow_derate | 20 ns, 5% | 20 ns, 5% | not run | not run |
+| antenna_errors, the project's own (the kit's antenna deck, summed over every drawn block) | 0 | 0 | not run | not run |
 
-The drawn blocks pass their own configurations alone (both SIGNOFF PASS in the same run):
+The drawn blocks pass their own configurations alone (each SIGNOFF PASS):
 
 | Block | Area | Wiring capacitance | Row on the extracted block | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | DDA (doc/layout_dda.png) | 67,959 um2 (484.9 x 140.2 um) | 3,054 fF | stability, dda_loop at codes 15 and 0 | 86.1 deg | 88.3 deg | 83.4 deg |
-| Current DAC (doc/layout_idac.png) | 23,759 um2 (163.7 x 145.2 um) | 2,313 fF | test_bias_ratio, idac_ratio into the DDA master diode | 1.12% | 1.17% | 1.30% |
+| Current DAC (doc/layout_idac.png) | 23,759 um2 (163.7 x 145.2 um) | 2,316 fF | test_bias_ratio, idac_ratio into the DDA master diode | 1.12% | 1.17% | 1.30% |
 
-Run: `.ci/run` (`make test`) on a clean clone of commit 3d20412 ("Design review: the model and chirp runs for DR17 and DR18"), with shared/ beside it and an empty HOME, 2026-12-23. It took 15 min 35 s on 8 cores, and its slowest testbench was system at slow_cold (414 s); the model testbench took about 160 s a corner and the flow 65 s. Every operating point was a true DC solution (no transient-fallback note), the four planted faults were caught, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml and signoff/idac.toml. "not run" means that the row runs at one corner only, or once for the logic and the flow. The crossings of the operating ranges are recorded in doc/crossings.md, and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md.
+The current DAC's row and antenna_errors come from `signoff run -j 2 signoff/idac.toml` and `signoff sim signoff/astmic.toml antenna` on commit 89fc9f9, which added the antenna diodes to the current DAC, and every other figure from the run below.
+
+Run: `.ci/run` (`make test`) on a clean clone of commit 3d20412 ("Design review: the model and chirp runs for DR17 and DR18"), with shared/ beside it and an empty HOME, 2026-12-23. It took 15 min 35 s on 8 cores, and its slowest testbench was system at slow_cold (414 s); the model testbench took about 160 s a corner and the flow 65 s. Every operating point was a true DC solution (no transient-fallback note), the four planted faults were caught, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml and signoff/idac.toml. "not run" means that the row runs at one corner only, or once for the logic, the flow and the antenna deck. The crossings of the operating ranges are recorded in doc/crossings.md, and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md.
 
 ## Pins
 
@@ -89,7 +92,7 @@ In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, and 
 | models/astmic.va | Verilog-A model of the preamplifier, compiled by `make` with OpenVAF |
 | benches/ | ngspice testbenches, one a figure group, with their shared set-up (supplies.sp, static_code.sp, broken_loop.sp) and the generated tester clock (tester_clock.sp, from tester_clock.py) |
 | measure/ | Python measurements that the testbenches call (tone fits, THD, noise integration, loop gain, DAC ratios, the demo table), the model's fit and testbench, and its records |
-| scripts/ | Netlist writer, the logic and flow testbench scripts, and the datasheet generator |
+| scripts/ | Netlist writer, the logic, flow and antenna testbench scripts, and the datasheet generator |
 | signoff/ | Sign-off configurations (astmic of kind models, dda and idac of kind analog), the locked limits and the pending list |
 | crossings/ | The configuration of the crossings run, outside CI |
 | tests/ | Tests of the measurements and the netlist script; tests/faults holds the planted faults |
