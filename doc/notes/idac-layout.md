@@ -71,7 +71,7 @@ From `signoff run -j 2 signoff/idac.toml` on commit 89fc9f9, which ended in SIGN
 | Extracted netlist | 224 sg13_hv_nmos (209 units and dummies, 15 switches), 15 rhigh, 15 cap_cmim, 15 dantenna, 474 wiring capacitors, idac.wiring_fF 2,316 |
 | ratio_error_pct, extracted | 1.117% typical (code 5), 1.169% slow_cold (code 2), 1.302% fast_hot (code 5) |
 
-On the same commit the dac testbench of the models configuration (`signoff sim signoff/astmic.toml dac --corner typical`), with the extracted DAC and the clocked counter, read test_bias_ratio 1.165%.
+On commit ff3e47d, whose layout is that of 89fc9f9, the dac testbench of the models configuration (`signoff sim signoff/astmic.toml dac --corner typical`), with the extracted DAC and the clocked counter, read test_bias_ratio 1.165%.
 
 The layout before the antenna diodes and the spread of segments 0, 1 and 3 (2026-12-23, same command) read 1.117%, 1.169% and 1.301% extracted and 1.118%, 1.169% and 1.303% on the schematic, and 1.02% to 1.74% (sigma 0.22%) over 20 mismatch samples at typical. The mismatch samples were not run again on the present layout.
 
