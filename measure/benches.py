@@ -32,7 +32,7 @@ def gain(folder, **_):
     return [figure("gain_min_db", min(gains)), figure("gain_max_db", max(gains)), *lines]
 
 
-def gain_spread(folder, codes=(0, TOP), nominal_db=20.0, **_):
+def gain_spread(folder, codes=CODES, nominal_db=20.0, **_):
     """The 20 Hz gain of the listed codes that lies furthest from nominal_db, with its sign kept."""
     gains = []
     for code in codes:
@@ -40,6 +40,29 @@ def gain_spread(folder, codes=(0, TOP), nominal_db=20.0, **_):
         gains.append(loop.at_frequency(frequency, loop.db(response), 20.0))
     worst = max(gains, key=lambda gain: abs(gain - nominal_db))
     return [figure("gain_worst_db", worst), *(figure(f"gain_db_code{code}", gain) for code, gain in zip(codes, gains))]
+
+
+def _transfer(folder, stem, source):
+    table = read_table(Path(folder) / f"{stem}.txt")
+    return column(table, "frequency", stem).real, column(table, "v(out)", stem) / column(table, source, stem)
+
+
+def psrr(folder, codes=(0, TOP), **_):
+    """Input-referred supply rejection, the gain from the source over the gain from the ripple on vdd, at 100 Hz and
+    1 kHz at each code, and the worst of the codes at 1 kHz."""
+    lines, worst = [], []
+    for code in codes:
+        frequency, through_signal = _transfer(folder, f"psrr_signal_{code}", "v(src)")
+        ripple_frequency, through_supply = _transfer(folder, f"psrr_supply_{code}", "v(supply)")
+        if ripple_frequency.shape != frequency.shape or not np.allclose(ripple_frequency, frequency):
+            raise MeasurementError(f"psrr: the source and ripple runs of code {code} are on other frequencies")
+        rejection = loop.db(through_signal) - loop.db(through_supply)
+        low, high = (loop.at_frequency(frequency, rejection, point) for point in (100.0, 1e3))
+        lines += [figure(f"psrr_100hz_code{code}_db", low), figure(f"psrr_1khz_code{code}_db", high)]
+        worst.append(high)
+    if not worst:
+        raise MeasurementError("psrr: no codes to read")
+    return [figure("psrr_1khz_db", min(worst)), *lines]
 
 
 def noise_figures(folder, signal_vrms=80e-3, **_):
@@ -231,7 +254,7 @@ def _codes(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure", description="Print a bench's figures from its run folder.")
-    parser.add_argument("bench", choices=["gain", "gain_spread", "noise", "thd", "stability", "dac", "system", "demo"])
+    parser.add_argument("bench", choices=["gain", "gain_spread", "psrr", "noise", "thd", "stability", "dac", "system", "demo"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--frequency", type=_quantity, default=1e3, help="tone frequency, Hz")
     parser.add_argument("--periods", type=int, default=4)
@@ -257,6 +280,8 @@ def main(argv=None):
             lines = system(args.folder, args.frequency, top, bottom, span, [("0to15", full), ("14to15", last)], bubble, thermometer)
         elif args.bench == "stability":
             lines = stability(args.folder, codes=args.codes)
+        elif args.bench == "psrr":
+            lines = psrr(args.folder)
         else:
             lines = {"gain": gain, "gain_spread": gain_spread, "noise": noise_figures, "thd": thd}[args.bench](
                 args.folder, frequency=args.frequency, periods=args.periods, stem=args.stem or "thd")

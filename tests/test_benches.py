@@ -237,3 +237,63 @@ def test_gain_spread_missing_code_fails(tmp_path):
     (tmp_path / "gain_15.txt").unlink()
     with pytest.raises(MeasurementError, match="gain_15"):
         benches.gain_spread(tmp_path)
+
+
+def write_psrr_tables(folder, supply_gains, codes=(0, 15)):
+    """A gain of 10 from the source and a ripple gain rising with frequency from supply_gains[code] at 1 kHz."""
+    frequency = np.logspace(1, 4, 61)
+    for code in codes:
+        write_table(folder / f"psrr_signal_{code}.txt", {"frequency": frequency, "v(out)": np.full(61, 10 + 0j), "v(src)": np.ones(61, complex)})
+        ripple = supply_gains[code] * 1j * frequency / 1e3
+        write_table(folder / f"psrr_supply_{code}.txt", {"frequency": frequency, "v(out)": ripple, "v(supply)": np.ones(61, complex)})
+
+
+def test_psrr_of_a_known_ratio(tmp_path):
+    # 10 over 0.01 at 1 kHz is 60 dB, and the ripple's gain falls tenfold at 100 Hz
+    write_psrr_tables(tmp_path, {0: 0.01, 15: 0.01})
+    lines = dict(line.split(" = ") for line in benches.psrr(tmp_path))
+    assert float(lines["psrr_1khz_code0_db"]) == pytest.approx(60.0, abs=0.01)
+    assert float(lines["psrr_100hz_code15_db"]) == pytest.approx(80.0, abs=0.01)
+    assert float(lines["psrr_1khz_db"]) == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("bottom, top, worst", [(0.01, 0.002, 60.0), (0.002, 0.01, 60.0), (0.004, 0.001, 67.96)])
+def test_psrr_worst_code_in_both_orders(tmp_path, bottom, top, worst):
+    write_psrr_tables(tmp_path, {0: bottom, 15: top})
+    lines = dict(line.split(" = ") for line in benches.psrr(tmp_path))
+    assert float(lines["psrr_1khz_db"]) == pytest.approx(worst, abs=0.01)
+    assert float(lines["psrr_1khz_code0_db"]) == pytest.approx(20 - 20 * np.log10(bottom), abs=0.01)
+    assert float(lines["psrr_1khz_code15_db"]) == pytest.approx(20 - 20 * np.log10(top), abs=0.01)
+
+
+def test_psrr_missing_or_garbled_table_fails(tmp_path, capsys):
+    write_psrr_tables(tmp_path, {0: 0.01, 15: 0.01})
+    (tmp_path / "psrr_supply_15.txt").unlink()
+    with pytest.raises(MeasurementError, match="psrr_supply_15.txt: no such table"):
+        benches.psrr(tmp_path)
+    write_psrr_tables(tmp_path, {0: 0.01, 15: 0.01})
+    table = tmp_path / "psrr_signal_0.txt"
+    table.write_text(table.read_text().replace("1.00000000e+01", "1.0000000e+O1", 1))
+    with pytest.raises(SystemExit) as stop:
+        benches.main(["psrr", str(tmp_path)])
+    assert stop.value.code == 1
+    assert "not numbers" in capsys.readouterr().err
+
+
+def test_psrr_without_the_ripple_vector_fails(tmp_path):
+    write_psrr_tables(tmp_path, {0: 0.01, 15: 0.01})
+    frequency = np.logspace(1, 4, 61)
+    write_table(tmp_path / "psrr_supply_0.txt", {"frequency": frequency, "v(out)": np.full(61, 0.01 + 0j), "v(vdd)": np.ones(61, complex)})
+    with pytest.raises(MeasurementError, match="no vector v\\(supply\\)"):
+        benches.psrr(tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(7, 13), (13, 7)])
+def test_gain_spread_reads_every_code(tmp_path, first, second):
+    gains = np.full(16, 20.0)
+    gains[first], gains[second] = 19.92, 20.12
+    write_gain_tables(tmp_path, gains)
+    lines = dict(line.split(" = ") for line in benches.gain_spread(tmp_path))
+    assert float(lines["gain_worst_db"]) == pytest.approx(20.12, abs=1e-3)
+    assert float(lines[f"gain_db_code{first}"]) == pytest.approx(19.92, abs=1e-3)
+    assert len([name for name in lines if name.startswith("gain_db_code")]) == 16
