@@ -107,7 +107,7 @@ The plan was read against the specification before design work, and concrete cas
      - Code 15, mismatch. The rhigh units 0.5 um wide give about 0.11 dB of gain sigma, so 3 sigma is about 0.33 dB against 0.3 dB.
      - Likely to fail on some chips.
      - The ten fixed 100 kohm units that set the top-code gain are 1 um wide. Twenty samples read 0.122 dB sigma at code 15 with 0.5 um units (worst 20.287 dB) and 0.056 dB with 1 um units (worst 20.122 dB).
-     - Row ``gain_mismatch``: testbench ``gain_mismatch``, codes 0 and 15, 20 samples at typical, every sample within 19.7 dB to 20.3 dB.
+     - Row ``gain_mismatch``: testbench ``gain_mismatch``, every code, 20 samples at typical, every sample within 19.7 dB to 20.3 dB.
    * - DR20
      - Seven testbenches repeated about 30 lines of supplies, source, loads and code pins, so a fix had to land in each.
      - Risk of testbenches that disagree.
