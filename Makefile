@@ -82,10 +82,14 @@ datasheet:
 
 # recorded runs of the fitted model, outside CI
 # Each corner's fit is copied out of its run folder, because every signoff sim empties the folder of its bench.
+# A fit is made again when a circuit, a drawn block, a model deck, the fit code, the model or the corners change.
 MODEL_CORNERS := typical slow_cold fast_hot
 MODEL_FITS := $(MODEL_CORNERS:%=build/model/%/model_card.sp)
+MODEL_INPUTS := $(wildcard circuits/*.sp) $(DRAWN:%=build/layout/%.gds) $(wildcard benches/model_*.sp) benches/supplies.sp \
+	benches/static_code.sp measure/model_bench.py measure/model_fit.py measure/loop.py measure/waves.py models/astmic.va \
+	$(CONFIG) signoff/astmic.limits.toml
 
-build/model/%/model_card.sp:
+build/model/%/model_card.sp: $(MODEL_INPUTS)
 	mkdir -p $(@D)
 	signoff sim $(CONFIG) model --corner $* | tee $(@D)/signoff.log
 	cp build/signoff/astmic.sim.model/spec/model/$*/model_card.sp build/signoff/astmic.sim.model/spec/model/$*/header.spice $(@D)/

@@ -1,4 +1,4 @@
-* model_core: the whole transistor circuit at the top code, gain at 1 kHz
+* model_core: the whole transistor circuit, gain at 1 kHz at the top code and over frequency at the bottom code
 .include header.sp
 .include netlist.sp
 .include ../circuits/lshift_bank.sp
@@ -16,5 +16,10 @@ set wr_singlescale
 set wr_vecnames
 ac lin 1 1k 1k
 wrdata core.txt v(out) v(src)
+
+alterparam code = 0
+reset
+ac dec 50 10 10k
+wrdata core_bottom.txt v(out) v(src)
 .endc
 .end

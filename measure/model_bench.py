@@ -47,6 +47,19 @@ def simulate(folder, deck):
         raise MeasurementError(f"{deck}: {reason} (see {log})")
 
 
+def tree_commit(root=ROOT):
+    """The commit of the tree, as git describe names it (-dirty with uncommitted changes), or None where git
+    can't name one, as in a copy of the tree without its history."""
+    # git must not climb to a repository that holds the tree, so the ceiling is the tree's parent
+    ceiling = os.environ | {"GIT_CEILING_DIRECTORIES": str(Path(root).resolve().parent)}
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True, env=ceiling)
+    except OSError:
+        return None
+    name = done.stdout.strip()
+    return name if done.returncode == 0 and name else None
+
+
 def compile_model(folder):
     done = subprocess.run(["openvaf", str(ROOT / "models" / "astmic.va"), "-o", str(folder / "astmic.osdi")],
                           capture_output=True, text=True)
@@ -139,6 +152,23 @@ def gain_at(folder, stem):
     return float(loop.db(column(table, "v(out)", where) / column(table, "v(src)", where))[0])
 
 
+def gain_on_sweep(table, where, frequency_hz):
+    """Gain in dB at frequency_hz, interpolated on the log-frequency axis of a sweep, with the sweep's frequencies."""
+    frequency = column(table, "frequency", where).real
+    response = column(table, "v(out)", where) / column(table, "v(src)", where)
+    return loop.at_frequency(frequency, loop.db(response), frequency_hz), frequency
+
+
+def bottom_comparison(transistor, model, frequency_hz):
+    """Gains of the transistors and the model at frequency_hz, from two tables of the same sweep. Both are read
+    through the same interpolation, so its error cancels in their difference."""
+    core, core_frequency = gain_on_sweep(*transistor, frequency_hz)
+    fitted, fitted_frequency = gain_on_sweep(*model, frequency_hz)
+    if fitted_frequency.shape != core_frequency.shape or not np.allclose(fitted_frequency, core_frequency):
+        raise MeasurementError(f"{model[1]}: the model's sweep is not the transistors' ({transistor[1]})")
+    return core, fitted
+
+
 def run(folder):
     folder = Path(folder)
     for name, key in (("header.sp", "SIGNOFF_HEADER"), ("netlist.sp", "SIGNOFF_NETLIST")):
@@ -153,12 +183,18 @@ def run(folder):
     for deck in ("model_rdac", "model_amplifier", "model_closed", "model_logic", "model_core"):
         simulate(folder, deck)
     parameters, lines = fit(folder, supply)
-    (folder / "model_card.sp").write_text(model_fit.model_card(parameters))
+    (folder / "model_card.sp").write_text(model_fit.model_card(parameters, tree_commit()))
     simulate(folder, "model_gain")
 
     transistor, model = gain_at(folder, "core"), gain_at(folder, "model")
+    # f(0) is the fitted model's, because a whole circuit that is broken may have no -3 dB frequency of its own
+    bottom_hz = model_fit.code_bandwidth(parameters, 0)
+    bottom_transistor, bottom_model = bottom_comparison(_table(folder, "core_bottom"), _table(folder, "model_bottom"), bottom_hz)
     return [figure("gain_error_db", abs(model - transistor)), figure("gain_transistor_db", transistor),
-            figure("gain_model_db", model), *lines]
+            figure("gain_model_db", model),
+            figure("gain_error_bottom_db", abs(bottom_model - bottom_transistor)), figure("gain_bottom_transistor_db", bottom_transistor),
+            figure("gain_bottom_model_db", bottom_model), figure("f3db_bottom_hz", bottom_hz),
+            *lines]
 
 
 def main(argv=None):

@@ -115,12 +115,19 @@ PER_CODE = ("rs", "rf", "a0", "wp1", "en", "fc", "iq")
 SHARED = ("cf", "swing_low", "swing_high", "ivdl")
 
 
-def model_card(parameters, name="astmic_fit"):
-    """A .model card of the Verilog-A module astmic; parameters holds each PER_CODE name as a list of 16 and each SHARED name."""
+FIT_STAMP = "* fit made at commit "
+UNNAMED_STAMP = "* fit made in a tree that git could not name"
+
+
+def model_card(parameters, commit, name="astmic_fit"):
+    """A .model card of the Verilog-A module astmic, headed by the commit that made the fit (None where git
+    could not name one); parameters holds each PER_CODE name as a list of 16 and each SHARED name."""
     missing = [key for key in (*PER_CODE, *SHARED) if key not in parameters]
     if missing:
         raise MeasurementError(f"the model card lacks {', '.join(missing)}")
-    lines = [f".model {name} astmic"]
+    if commit is not None and (not commit or any(character.isspace() for character in commit)):
+        raise MeasurementError(f"the model card needs a commit name without spaces, not {commit!r}")
+    lines = [UNNAMED_STAMP if commit is None else FIT_STAMP + commit, f".model {name} astmic"]
     for key in PER_CODE:
         values = list(parameters[key])
         if len(values) != len(CODES):
@@ -130,10 +137,20 @@ def model_card(parameters, name="astmic_fit"):
     return "\n".join(lines) + "\n"
 
 
+def card_commit(text):
+    """The commit named in a card's first line."""
+    first = text.splitlines()[0] if text.strip() else ""
+    commit = first[len(FIT_STAMP):].strip() if first.startswith(FIT_STAMP) else ""
+    if not commit:
+        raise MeasurementError("model card: its first line names no commit, so the fit is of unknown age; fit it again")
+    return commit
+
+
 def read_model_card(text):
     """The parameters of a card written by model_card."""
     values = {}
-    for word in text.replace("\n+", " ").split()[3:]:
+    body = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+    for word in body.replace("\n+", " ").split()[3:]:
         key, _, number = word.partition("=")
         try:
             values[key] = float(number)
@@ -150,3 +167,9 @@ def read_model_card(text):
 
 def code_parameters(parameters, code):
     return {key: parameters[key][code] for key in PER_CODE} | {key: parameters[key] for key in SHARED}
+
+
+def code_bandwidth(parameters, code):
+    """The model's own -3 dB frequency at a code."""
+    values = code_parameters(parameters, code)
+    return bandwidth(values["rs"], values["rf"], values["cf"], values["a0"], values["wp1"])

@@ -5,14 +5,13 @@ import datetime
 import math
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import loop, model_fit, noise, tone
-from .model_bench import ROOT, simulate
+from .model_bench import ROOT, simulate, tree_commit
 from .waves import MeasurementError, column, read_table
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
@@ -105,6 +104,20 @@ def read_corner(corner):
     return folder, model_fit.read_model_card(card.read_text()), settings, float(values["vdd"]), float(values["vdl"])
 
 
+def fit_commits(corners):
+    """The commit named in each corner's model card; a card that names none fails, since its age is unknown."""
+    commits = {}
+    for corner in corners:
+        card = FIT_FOLDER / corner / "model_card.sp"
+        if not card.is_file():
+            raise MeasurementError(f"{card.parent}: no fit; run make build/model/{corner}/model_card.sp")
+        try:
+            commits[corner] = model_fit.card_commit(card.read_text())
+        except MeasurementError as error:
+            raise MeasurementError(f"{card}: {error}") from None
+    return commits
+
+
 def prepare(corner):
     folder, parameters, settings, vdd, vdl = read_corner(corner)
     osdi = ROOT / "build" / "astmic.osdi"
@@ -116,8 +129,7 @@ def prepare(corner):
 
 
 def bandwidths(parameters):
-    return [model_fit.bandwidth(**{key: value for key, value in model_fit.code_parameters(parameters, code).items()
-                                   if key in ("rs", "rf", "cf", "a0", "wp1")}) for code in model_fit.CODES]
+    return [model_fit.code_bandwidth(parameters, code) for code in model_fit.CODES]
 
 
 def chirp(corners):
@@ -166,18 +178,24 @@ def chirp_plot(results, corner, path):
 
 
 def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
+    name = tree_commit()
+    if name is None:
         raise MeasurementError("git can't name the commit that runs this record")
-    return done.stdout.strip() + (" with uncommitted changes" if state.stdout.strip() else "")
+    return name
 
 
-def run_line(command):
-    return f"Made on {datetime.date.today().isoformat()} from commit {commit()} by `{command}`."
+def run_line(command, fits):
+    """When and from which commit the record was made, and the commit of each corner's fit."""
+    names = list(fits.values())
+    if len(set(names)) == 1:
+        where = "every corner" if len(names) > 1 else next(iter(fits))
+        fitted = f"the model fitted at commit {names[0]} at {where}"
+    else:
+        fitted = "the model fitted at commits " + ", ".join(f"{name} ({corner})" for corner, name in fits.items())
+    return f"Made on {datetime.date.today().isoformat()} from commit {commit()} by `{command}`, with {fitted}."
 
 
-def chirp_document(results, corners, command):
+def chirp_document(results, corners, command, fits):
     lines = ["# Model through a code-stepped chirp", "",
              "The fitted Verilog-A model of each corner is driven with a log chirp from 100 Hz to 4 kHz over 8.4 s at 80 mVrms "
              "through the 2.2 kohm source. The code pins follow the tone by a PWL, so that the code is the lowest whose "
@@ -196,7 +214,7 @@ def chirp_document(results, corners, command):
             lines.append(f"| {corner} | {margin} | {figures['bandwidths'][15]:.0f} | {figures['fraction']:.3f} | "
                          f"{figures['mean_loss_db']:.2f} | {figures['worst_loss_db']:.2f} | {figures['worst_hz']:.0f} |")
     lines += ["", "![Tone, code and vdd current against time at the typical corner](chirp.png)", "",
-              "## Run", "", run_line(command), ""]
+              "## Run", "", run_line(command, fits), ""]
     return "\n".join(lines)
 
 
@@ -231,7 +249,7 @@ def noise_record(corners):
     return rows
 
 
-def thd_document(rows, command):
+def thd_document(rows, command, fits):
     lines = ["# Model THD against input level", "",
              "The fitted Verilog-A model of each corner is driven through the 2.2 kohm source with 5 pF on out and 10 pF on the "
              "test pin. Code 15 takes a 1 kHz tone and code 0 a 100 Hz tone, inside the bandwidth of code 0 at every corner. "
@@ -245,11 +263,11 @@ def thd_document(rows, command):
     for corner, code, frequency in keys:
         values = [value for row_corner, row_code, _, _, value in rows if (row_corner, row_code) == (corner, code)]
         lines.append(f"| {corner} | {code} | {frequency:g} | " + " | ".join(f"{value:.3g}%" if value >= 1e-4 else "< 0.0001%" for value in values) + " |")
-    lines += ["", "## Run", "", run_line(command), ""]
+    lines += ["", "## Run", "", run_line(command, fits), ""]
     return "\n".join(lines)
 
 
-def noise_document(rows, command):
+def noise_document(rows, command, fits):
     lines = ["# Model input noise of every code", "",
              "The fitted Verilog-A model of each corner runs .noise with the 2.2 kohm source at every code. The table gives "
              "the input-referred density, the source included, and the noise integrated from 20 Hz to 4 kHz and from 20 Hz "
@@ -263,7 +281,7 @@ def noise_document(rows, command):
     for corner, code, points, voice, own, width in rows:
         lines.append(f"| {corner} | {code} | " + " | ".join(f"{value * 1e9:.1f}" for value in points) +
                      f" | {voice * 1e6:.2f} | {own * 1e6:.2f} | {width:.0f} |")
-    lines += ["", "## Run", "", run_line(command), ""]
+    lines += ["", "## Run", "", run_line(command, fits), ""]
     return "\n".join(lines)
 
 
@@ -279,15 +297,16 @@ def main(argv=None):
     try:
         if unknown := [corner for corner in corners if corner not in CORNERS]:
             raise MeasurementError(f"unknown corner {', '.join(unknown)}")
+        fits = fit_commits(corners)
         if args.record == "chirp":
             results = chirp(corners)
             if args.plot:
                 chirp_plot(results, corners[0], args.plot)
-            text = chirp_document(results, corners, command)
+            text = chirp_document(results, corners, command, fits)
         elif args.record == "thd":
-            text = thd_document(thd(corners), command)
+            text = thd_document(thd(corners), command, fits)
         else:
-            text = noise_document(noise_record(corners), command)
+            text = noise_document(noise_record(corners), command, fits)
         if args.document:
             args.document.write_text(text)
     except MeasurementError as error:

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from measure import model_fit
+
 
 def write_table(path, columns):
     """columns: {name: array}; a complex array becomes two columns of the same name."""
@@ -17,3 +19,9 @@ def write_table(path, columns):
     rows = np.column_stack(data)
     lines = [" ".join(f"{name:<15}" for name in names)] + [" ".join(f"{value: .8e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+def card_parameters():
+    """Model parameters that differ from code to code, for a card to be written and read back."""
+    parameters = {key: [float(code + 1) for code in range(16)] for key in model_fit.PER_CODE}
+    return parameters | {"cf": 44e-12, "swing_low": 0.1, "swing_high": 0.2, "ivdl": 1e-12}

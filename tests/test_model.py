@@ -1,11 +1,12 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
 from measure import model_bench, model_fit
 from measure.waves import MeasurementError
-from helpers import write_table
+from helpers import card_parameters, write_table
 
 FREQUENCY = np.logspace(0, 5, 51)
 OMEGA = 2 * math.pi * FREQUENCY
@@ -61,27 +62,43 @@ def test_bandwidth_of_ideal_network():
     assert 20 * math.log10(abs(model_fit.closed_loop(20.0, 100e3, 900e3, 44e-12, 1e9, 1e3))) == pytest.approx(20.0, abs=1e-3)
 
 
-def card_parameters():
-    parameters = {key: [float(code + 1) for code in range(16)] for key in model_fit.PER_CODE}
-    return parameters | {"cf": 44e-12, "swing_low": 0.1, "swing_high": 0.2, "ivdl": 1e-12}
-
-
 def test_model_card_round_trip():
     parameters = card_parameters()
-    read = model_fit.read_model_card(model_fit.model_card(parameters))
+    text = model_fit.model_card(parameters, "3d20412-dirty")
+    read = model_fit.read_model_card(text)
     assert sorted(read) == sorted(parameters)
     for key, value in parameters.items():
         assert read[key] == pytest.approx(value, rel=1e-6)
+    assert model_fit.card_commit(text) == "3d20412-dirty"
 
 
 def test_model_card_without_a_code_fails():
     parameters = card_parameters()
     parameters["rf"] = parameters["rf"][:15]
     with pytest.raises(MeasurementError, match="not one a code"):
-        model_fit.model_card(parameters)
-    text = model_fit.model_card(card_parameters()).replace("rs_7=", "rs_7x=")
+        model_fit.model_card(parameters, "3d20412")
+    text = model_fit.model_card(card_parameters(), "3d20412").replace("rs_7=", "rs_7x=")
     with pytest.raises(MeasurementError, match="rs"):
         model_fit.read_model_card(text)
+
+
+def test_card_without_a_named_commit_is_of_unknown_age():
+    text = model_fit.model_card(card_parameters(), None)
+    assert model_fit.read_model_card(text)["cf"] == pytest.approx(44e-12)
+    with pytest.raises(MeasurementError, match="names no commit"):
+        model_fit.card_commit(text)
+    # a card from before the stamp
+    with pytest.raises(MeasurementError, match="names no commit"):
+        model_fit.card_commit(text.split("\n", 1)[1])
+    with pytest.raises(MeasurementError, match="without spaces"):
+        model_fit.model_card(card_parameters(), "3d20412 with changes")
+
+
+def test_tree_commit_is_the_one_git_describes(tmp_path):
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=model_bench.ROOT, capture_output=True, text=True)
+    assert described.returncode == 0
+    assert model_bench.tree_commit() == described.stdout.strip()
+    assert model_bench.tree_commit(tmp_path) is None
 
 
 def write_blocks(folder, swings):
@@ -152,3 +169,48 @@ def test_command_without_signoff_fails(tmp_path, monkeypatch, capsys):
         model_bench.main([str(tmp_path)])
     assert stop.value.code == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def bottom_tables(folder, transistor_hz, model_hz, model_gain=10.0):
+    frequency = np.logspace(1, 4, 151)
+    for stem, corner, gain in (("core_bottom", transistor_hz, 10.0), ("model_bottom", model_hz, model_gain)):
+        write_table(folder / f"{stem}.txt", {"frequency": frequency, "v(out)": gain / (1 + 1j * frequency / corner),
+                                             "v(src)": np.ones(151, complex)})
+    return model_bench._table(folder, "core_bottom"), model_bench._table(folder, "model_bottom")
+
+
+def test_bottom_comparison_of_equal_responses(tmp_path):
+    transistor, model = model_bench.bottom_comparison(*bottom_tables(tmp_path, 330.0, 330.0), 330.0)
+    assert transistor == pytest.approx(20 - 10 * math.log10(2), abs=0.002)
+    assert model == pytest.approx(transistor, abs=1e-6)
+
+
+@pytest.mark.parametrize("model_hz, model_gain", [(660.0, 10.0), (165.0, 10.0), (330.0, 5.0)])
+def test_bottom_comparison_sees_the_model_pole_and_gain(tmp_path, model_hz, model_gain):
+    transistor, model = model_bench.bottom_comparison(*bottom_tables(tmp_path, 330.0, model_hz, model_gain), 330.0)
+    assert transistor == pytest.approx(20 - 10 * math.log10(2), abs=0.002)
+    assert model == pytest.approx(20 * math.log10(model_gain / abs(1 + 330j / model_hz)), abs=0.002)
+    assert abs(model - transistor) > 2.0
+
+
+def test_bottom_comparison_on_other_sweeps_fails(tmp_path):
+    core, _ = bottom_tables(tmp_path, 330.0, 330.0)
+    write_table(tmp_path / "model_bottom.txt", {"frequency": np.logspace(1, 4, 31), "v(out)": np.full(31, 10 + 0j),
+                                                "v(src)": np.ones(31, complex)})
+    with pytest.raises(MeasurementError, match="not the transistors'"):
+        model_bench.bottom_comparison(core, model_bench._table(tmp_path, "model_bottom"), 330.0)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        model_bench.bottom_comparison(core, core, 20e3)
+    (tmp_path / "core_bottom.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such table"):
+        model_bench._table(tmp_path, "core_bottom")
+
+
+def test_bottom_frequency_is_the_fitted_models(tmp_path):
+    write_blocks(tmp_path, {0: (0.05, 3.2), 15: (0.05, 3.2)})
+    parameters, _ = model_bench.fit(tmp_path, 3.3)
+    # 10.8 Mohm and 44 pF, less a few percent for a loop gain of about 20 there
+    level = 100 * 10 ** -0.3
+    expected = math.sqrt((100 - level) / (level - 1)) / (2 * math.pi * 10.8e6 * 44e-12)
+    assert model_fit.code_bandwidth(parameters, 0) == pytest.approx(expected, rel=0.05)
+    assert model_fit.code_bandwidth(parameters, 15) / model_fit.code_bandwidth(parameters, 0) == pytest.approx(12, rel=0.02)

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from measure import records
+from measure import model_fit, records
 from measure.waves import MeasurementError
+from helpers import card_parameters
 
 # a code's bandwidth rises by 12^(1/15) a step from 333 Hz
 BANDWIDTHS = [333.3 * 12 ** (code / 15) for code in range(16)]
@@ -75,3 +76,37 @@ def test_unknown_corner_and_missing_fit_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(records, "FIT_FOLDER", tmp_path)
     with pytest.raises(MeasurementError, match="no fit"):
         records.read_corner("typical")
+
+
+def write_card(folder, corner, commit):
+    (folder / corner).mkdir(parents=True, exist_ok=True)
+    (folder / corner / "model_card.sp").write_text(model_fit.model_card(card_parameters(), commit))
+
+
+def test_fit_commits_are_read_from_the_cards(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "FIT_FOLDER", tmp_path)
+    write_card(tmp_path, "typical", "9414edc")
+    write_card(tmp_path, "slow_cold", "9414edc-dirty")
+    assert records.fit_commits(["slow_cold", "typical"]) == {"slow_cold": "9414edc-dirty", "typical": "9414edc"}
+
+
+def test_a_card_without_its_commit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "FIT_FOLDER", tmp_path)
+    write_card(tmp_path, "typical", None)
+    with pytest.raises(MeasurementError, match="typical/model_card.sp: model card: its first line names no commit"):
+        records.fit_commits(["typical"])
+    with pytest.raises(MeasurementError, match="no fit"):
+        records.fit_commits(["fast_hot"])
+
+
+def test_run_line_names_the_record_and_its_fits(monkeypatch):
+    monkeypatch.setattr(records, "tree_commit", lambda: "75f269d")
+    same = records.run_line("make chirp", {"typical": "9414edc", "slow_cold": "9414edc", "fast_hot": "9414edc"})
+    assert "from commit 75f269d by `make chirp`, with the model fitted at commit 9414edc at every corner." in same
+    one = records.run_line("make thd_record", {"fast_hot": "9414edc"})
+    assert one.endswith("with the model fitted at commit 9414edc at fast_hot.")
+    mixed = records.run_line("make noise_record", {"typical": "9414edc", "fast_hot": "770338d-dirty"})
+    assert mixed.endswith("fitted at commits 9414edc (typical), 770338d-dirty (fast_hot).")
+    monkeypatch.setattr(records, "tree_commit", lambda: None)
+    with pytest.raises(MeasurementError, match="can't name the commit"):
+        records.run_line("make chirp", {"typical": "9414edc"})
