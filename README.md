@@ -52,12 +52,14 @@ Figures are from the run named under the table. The transistor rows come from th
 | flow_slack_slow, flow_slack_fast (worst setup or hold slack, 5% derate) | 0 ns | 0.281 ns, 0.109 ns | not run | not run |
 | flow_period, flow_derate | 20 ns, 5% | 20 ns, 5% | not run | not run |
 
-The drawn blocks pass their own configurations alone (both SIGNOFF PASS in the same run):
+The drawn blocks pass their own configurations alone (each SIGNOFF PASS):
 
 | Block | Area | Wiring capacitance | Row on the extracted block | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| DDA (doc/layout_dda.png) | 67,959 um2 (484.9 x 140.2 um) | 3,054 fF | stability, dda_loop at codes 15 and 0 | 86.1 deg | 88.3 deg | 83.4 deg |
+| DDA (doc/layout_dda.png) | 42,888 um2 (348.5 x 123.0 um) | 2,143 fF | stability, dda_loop at codes 15 and 0 | 87.1 deg | 89.5 deg | 84.3 deg |
 | Current DAC (doc/layout_idac.png) | 23,759 um2 (163.7 x 145.2 um) | 2,313 fF | test_bias_ratio, idac_ratio into the DDA master diode | 1.12% | 1.17% | 1.30% |
+
+The DDA row is from `signoff run -j 2 signoff/dda.toml` (SIGNOFF PASS) on commit 5c01f24, the compact floorplan of doc/notes/dda-layout.md, and the current DAC row from the run below. The transistor rows above were run on the earlier DDA layout.
 
 Run: `.ci/run` (`make test`) on a clean clone of commit 3d20412 ("Design review: the model and chirp runs for DR17 and DR18"), with shared/ beside it and an empty HOME, 2026-12-23. It took 15 min 35 s on 8 cores, and its slowest testbench was system at slow_cold (414 s); the model testbench took about 160 s a corner and the flow 65 s. Every operating point was a true DC solution (no transient-fallback note), the four planted faults were caught, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml and signoff/idac.toml. "not run" means that the row runs at one corner only, or once for the logic and the flow. The crossings of the operating ranges are recorded in doc/crossings.md, and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md.
 
