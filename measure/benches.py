@@ -47,17 +47,22 @@ def _transfer(folder, stem, source):
     return column(table, "frequency", stem).real, column(table, "v(out)", stem) / column(table, source, stem)
 
 
+def rejection(folder, code):
+    """(frequency, input-referred supply rejection in dB) of one code: the gain from the source over the gain from
+    the ripple on vdd."""
+    frequency, through_signal = _transfer(folder, f"psrr_signal_{code}", "v(src)")
+    ripple_frequency, through_supply = _transfer(folder, f"psrr_supply_{code}", "v(supply)")
+    if ripple_frequency.shape != frequency.shape or not np.allclose(ripple_frequency, frequency):
+        raise MeasurementError(f"psrr: the source and ripple runs of code {code} are on other frequencies")
+    return frequency, loop.db(through_signal) - loop.db(through_supply)
+
+
 def psrr(folder, codes=(0, TOP), **_):
-    """Input-referred supply rejection, the gain from the source over the gain from the ripple on vdd, at 100 Hz and
-    1 kHz at each code, and the worst of the codes at 1 kHz."""
+    """Supply rejection at 100 Hz and 1 kHz at each code, and the worst of the codes at 1 kHz."""
     lines, worst = [], []
     for code in codes:
-        frequency, through_signal = _transfer(folder, f"psrr_signal_{code}", "v(src)")
-        ripple_frequency, through_supply = _transfer(folder, f"psrr_supply_{code}", "v(supply)")
-        if ripple_frequency.shape != frequency.shape or not np.allclose(ripple_frequency, frequency):
-            raise MeasurementError(f"psrr: the source and ripple runs of code {code} are on other frequencies")
-        rejection = loop.db(through_signal) - loop.db(through_supply)
-        low, high = (loop.at_frequency(frequency, rejection, point) for point in (100.0, 1e3))
+        frequency, rejection_db = rejection(folder, code)
+        low, high = (loop.at_frequency(frequency, rejection_db, point) for point in (100.0, 1e3))
         lines += [figure(f"psrr_100hz_code{code}_db", low), figure(f"psrr_1khz_code{code}_db", high)]
         worst.append(high)
     if not worst:

@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import loop  # noqa: E402
+from measure.benches import rejection  # noqa: E402
 from measure.waves import MeasurementError, column, read_table  # noqa: E402
 
 SCRIPT = "scripts/datasheet.py"
@@ -233,6 +234,11 @@ def supply_currents(folder):
     return analog, logic
 
 
+def supply_rejection(folder):
+    """{code: (frequency, rejection in dB)} at codes 0 and 15 from the psrr testbench's tables."""
+    return {code: rejection(folder, code) for code in (0, TOP)}
+
+
 def figure_text(value):
     return f"{value:.5g}"
 
@@ -298,6 +304,17 @@ def plot_supply(supplies, path):
     axes.set_ylabel("vdd current (uA)")
     axes.set_title("analog supply current, iref included")
     _plain_numbers(axes.yaxis)
+    axes.legend()
+    _save(figure, path)
+
+
+def plot_rejection(curves, path):
+    figure, axes = _axes()
+    for code, (frequency, rejection_db) in curves.items():
+        axes.semilogx(frequency, rejection_db, color=_shade(code), label=f"code {code}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("supply rejection (dB)")
+    axes.set_title("input-referred rejection of a ripple on vdd")
     axes.legend()
     _save(figure, path)
 
@@ -462,6 +479,16 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
         lines += [f"No supply table was found at {_and(lacking)}, neither in this run's build"
                   + (" nor in the supply build given." if supply_build else "."), ""]
 
+    # supply rejection at each corner
+    rejections = {corner: supply_rejection(corner_folder(build, "psrr", corner)) for corner in sheet.corners}
+    lines += ["## Supply rejection", "",
+              "The rejection is the gain from the source over the gain from a ripple in series with vdd, both to out, "
+              "from the psrr testbench. vcm and IREF are the testbench's own references and carry no ripple.", ""]
+    lines += table(["Frequency", "Code", *(f"{corner} (dB)" for corner in sheet.corners)],
+                   [[f"{point:g} Hz", str(code), *(f"{loop.at_frequency(*rejections[corner][code], point):.1f}" for corner in sheet.corners)]
+                    for point in (100.0, 1e3) for code in (0, TOP)])
+    lines += ["", f"Run: {run}.", ""]
+
     # plots
     plot_gain(gain_responses(corner_folder(build, "gain", sheet.typical)), folder / f"{stem}_gain.png")
     noise_folder = corner_folder(build, "noise", sheet.typical)
@@ -472,6 +499,9 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
               f"![Input-referred noise density]({stem}_noise.png)", "",
               f"Input-referred noise density at codes 0 and 15 at the {sheet.typical} corner, from the noise testbench's .noise run "
               f"referred to the source, so the 2.2 kohm source resistance is included. Run: {run}.", ""]
+    plot_rejection(rejections[sheet.typical], folder / f"{stem}_psrr.png")
+    lines += [f"![Supply rejection]({stem}_psrr.png)", "",
+              f"Input-referred supply rejection at codes 0 and 15 at the {sheet.typical} corner, from the psrr testbench. Run: {run}.", ""]
     if present:
         plot_supply({corner: supplies[corner] for corner in present}, folder / f"{stem}_supply.png")
         lines += [f"![Analog supply current against code]({stem}_supply.png)", "",

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet  # noqa: E402
 
 CORNERS = {"typical": 1.0, "slow_cold": 0.66, "fast_hot": 1.6}
+REJECTION_DB = {"typical": 0.0, "slow_cold": -3.0, "fast_hot": 2.0}
 FREQUENCY = np.logspace(1, 5, 401)
 
 
@@ -34,6 +35,13 @@ def write_build(folder, supply_corners=("typical",)):
         if corner in supply_corners:
             codes = np.arange(16.0)
             write_table(gain / "supply.txt", {"code": codes, "vdd_current": 1e-6 * (codes + 1), "vdl_current": 1e-12 * (16 - codes)})
+        # a ripple gain rising 20 dB a decade: 60 dB of rejection at 1 kHz and 80 dB at 100 Hz, code 15 4 dB more
+        psrr = folder / "spec" / "psrr" / corner
+        psrr.mkdir(parents=True)
+        for code in (0, 15):
+            ripple = 1e-2 * FREQUENCY / 1e3 * 10 ** (-(REJECTION_DB[corner] + 4 * (code == 15)) / 20)
+            write_table(psrr / f"psrr_signal_{code}.txt", {"frequency": FREQUENCY, "v(out)": np.full_like(FREQUENCY, 10.0), "v(src)": np.ones_like(FREQUENCY)})
+            write_table(psrr / f"psrr_supply_{code}.txt", {"frequency": FREQUENCY, "v(out)": ripple + 0j, "v(supply)": np.ones_like(FREQUENCY)})
     noise = folder / "spec" / "noise" / "typical"
     noise.mkdir(parents=True)
     for code in (0, 15):
@@ -67,12 +75,15 @@ def test_known_build_gives_known_figures(tmp_path):
     assert table_rows(text, "gain_mismatch")[0][3] == "19.939 to 20.078 (3 samples)"
     assert table_rows(text, "dynamic_range")[0][5] == "**80.5, missed**"
 
+    assert table_rows(text, "100 Hz") == [["100 Hz", "0", "80.0", "77.0", "82.0"], ["100 Hz", "15", "84.0", "81.0", "86.0"]]
+    assert table_rows(text, "1000 Hz") == [["1000 Hz", "0", "60.0", "57.0", "62.0"], ["1000 Hz", "15", "64.0", "61.0", "66.0"]]
+
     supply = table_rows(text, 15)[1]
     assert supply == ["15", "16.000", "1"]
     assert lacking == ["slow_cold", "fast_hot"]
     assert "No supply table was found at slow_cold and fast_hot" in text
     assert "chirp.png" in missing
-    assert {path.name for path in output.parent.glob("*.png")} == {"datasheet_gain.png", "datasheet_noise.png", "datasheet_supply.png"}
+    assert {path.name for path in output.parent.glob("*.png")} == {"datasheet_gain.png", "datasheet_noise.png", "datasheet_psrr.png", "datasheet_supply.png"}
 
 
 @pytest.mark.parametrize("values", [[(20.2, "sample"), (19.8, "sample")], [(19.8, "sample"), (20.2, "sample")]])
@@ -114,6 +125,7 @@ def test_supply_from_a_second_build_is_named(tmp_path):
     (lambda spec: (spec / "table.md").write_text((spec / "table.md").read_text().replace("at most 10", "at most 12")), "judged against 'at most 12'"),
     (lambda spec: (spec / "table.md").write_text("\n".join((spec / "table.md").read_text().splitlines()[:-1])), "5 rows"),
     (lambda spec: (spec / "gain" / "slow_cold" / "gain_3.txt").unlink(), "gain_3.txt: no such table"),
+    (lambda spec: (spec / "psrr" / "fast_hot" / "psrr_supply_15.txt").unlink(), "psrr_supply_15.txt: no such table"),
     (lambda spec: (spec / "gain" / "typical" / "supply.txt").write_text(" code vdd_current vdl_current\n 0 1e-6 1e-12\n 1 2e-6 1e-12\n"), "codes must run from 0 to 15"),
 ])
 def test_missing_or_garbled_input_fails(tmp_path, damage, message):
