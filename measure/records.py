@@ -5,6 +5,7 @@ import datetime
 import math
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,6 +24,7 @@ WINDOW_S = 20e-3
 SETTLE_S = 50e-3
 THD_LEVELS_MV = (20, 40, 80, 100, 115, 130, 160)
 NOISE_POINTS_HZ = (100.0, 1e3, 4e3)
+RECORD_FILES = ("doc/chirp.md", "doc/chirp.png", "doc/model_thd.md", "doc/model_noise.md")
 
 
 def chirp_frequency(time):
@@ -177,10 +179,21 @@ def chirp_plot(results, corner, path):
     plt.close(figure)
 
 
+def changed_files(root=ROOT):
+    """Tracked files with uncommitted changes, relative to the tree."""
+    done = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasurementError(f"git status failed in {root}: {done.stderr.strip()}")
+    return {line[3:] for line in done.stdout.splitlines()}
+
+
 def commit():
+    # The records' own files are left out of the dirty mark, because one record's output would mark every later one.
     name = tree_commit()
     if name is None:
         raise MeasurementError("git can't name the commit that runs this record")
+    if name.endswith("-dirty") and not changed_files() - set(RECORD_FILES):
+        name = name.removesuffix("-dirty")
     return name
 
 

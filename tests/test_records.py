@@ -99,6 +99,14 @@ def test_a_card_without_its_commit_fails(tmp_path, monkeypatch):
         records.fit_commits(["fast_hot"])
 
 
+@pytest.mark.parametrize("changed, named", [({"doc/chirp.md", "doc/chirp.png"}, "75f269d"),
+                                             ({"doc/chirp.md", "circuits/rdac.sp"}, "75f269d-dirty")])
+def test_record_files_alone_leave_the_commit_clean(monkeypatch, changed, named):
+    monkeypatch.setattr(records, "tree_commit", lambda: "75f269d-dirty")
+    monkeypatch.setattr(records, "changed_files", lambda: changed)
+    assert records.commit() == named
+
+
 def test_run_line_names_the_record_and_its_fits(monkeypatch):
     monkeypatch.setattr(records, "tree_commit", lambda: "75f269d")
     same = records.run_line("make chirp", {"typical": "9414edc", "slow_cold": "9414edc", "fast_hot": "9414edc"})
