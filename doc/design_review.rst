@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for DR1 to DR10. DR11 to DR19 come from reading the first cut and a revised plan, two of them (DR11 and DR12) from diagnosis runs on copies of the design. DR20 and DR21 are the project's own entries from the same reading. Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
+The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for DR1 to DR10. DR11 to DR19 come from reading the first cut and a revised plan, two of them (DR11 and DR12) from diagnosis runs on copies of the design. DR20 and DR21 are the project's own entries from the same reading. DR22 to DR29 come from reading the signed-off design, with small runs on copies of it where a figure was needed (DR26 and DR28), and from the kit's antenna deck on its layout (DR24). Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
 
 .. list-table::
    :header-rows: 1
@@ -118,5 +118,45 @@ The plan was read against the specification before design work, and concrete cas
      - A new user can't see the main result.
      - One operating point and one short AC run a code on the analog core, with the supply current from the operating point. The table is printed to the terminal.
      - ``make demo``.
+   * - DR22
+     - Slow_cold, code 15. With CF fixed at 44 pF, f(15) is 2553 Hz (3841 Hz at typical, 6293 Hz at fast_hot), so a code table built from the lowest corner has no code that passes the voice band.
+     - The stated function (4 kHz at the top code) fails at one corner, and no row sees it.
+     - A 5-bit trim of CF found once at 27 C, with the project rows bandwidth_top and bandwidth_law.
+     - Open. The trim and its testbench are not built yet, and signoff/pending lists them under trim.
+   * - DR23
+     - Any corner. inp reaches only PMOS gates and every testbench returns the source to vcm, so an AC-coupled electret leaves inp floating.
+     - The input's DC level exists only in the testbenches.
+     - rhigh bias resistors from inp and inn to vcm, an AC-coupled source in every testbench, and park switches that precharge the coupling capacitor in power-down.
+     - Open. The park switches, the input bias and power-down are not built yet, and signoff/pending lists them under park and power-down.
+   * - DR24
+     - The drawn current DAC. Each switch gate (0.3 um2) reaches the 635 um2 TopMetal1 plate of its slow-edge capacitor only through rhigh, so the kit's antenna deck gives 15 Ant.b_TopMetal1 and 15 Ant.b_TopMetal2 errors. Sign-off runs no antenna rules.
+     - Blocks tape-out, and nothing in CI sees it.
+     - A dantenna beside every switch gate, in the layout and the schematic alike.
+     - Row ``antenna_errors``: command testbench ``antenna``, the kit's deck flat on one thread on every drawn block, 0 errors on the DDA and the current DAC in the clean-clone CI run named in the README. The antenna design note gives the runs before and after the diodes.
+   * - DR25
+     - The drawn DDA. Cc sits about 347 um from the second stage, the device boxes cover 40.7% of 67,959 um2, the Metal2 buses run 14.7 mm, no guard ring surrounds the quad or the NMOS rows, the tails' centroids are 5.6 um apart, and the mirror, tail and bias rows have no end dummies.
+     - Area, and a systematic tail offset to which the bottom-code distortion is sensitive.
+     - The buses run over their rows, Cc and the nulling branch sit beside the second stage, p+ rings surround the quad's wells and the NMOS rows, the tails and the mirror are common-centroid as two mirrored halves, and every matched row has end dummies. The cell is 42,888 um2 (348.5 x 123.0 um) with 5.0 mm of Metal2, and every matched device's centroid is at the same x.
+     - signoff/dda.toml (DRC, LVS, row stability on the extracted block, the planted fault quad_finger_on_fbp), SIGNOFF PASS in the clean-clone CI run named in the README, with the margins in the README's table of drawn blocks. The DDA layout note gives the floorplan.
+   * - DR26
+     - Typical, one of the eight CF capacitors removed. model_agreement read 0.00125 dB and every gain row passed, because the fit reads CF from the same feedback network and the top-code gain at 1 kHz is set by that network alone.
+     - A slip in the bandwidth law passes CI.
+     - A slip inside a fitted block is invisible to any comparison with the model, so the rows on the blocks' own functions guard it (the gain rows now, and bandwidth_top and bandwidth_law with the trim). The model testbench also compares code 0 at its own fitted f(0), where the amplifier's fit at its lowest bias and the pole of CF set the gain.
+     - Row ``model_agreement_bottom`` (0.2 dB, every corner), met at the three corners in the clean-clone CI run named in the README. The CF slip itself stays unguarded until the trim rows exist, which signoff/pending lists under trim.
+   * - DR27
+     - The datasheet labelled every transistor row "extracted core", while sign-off reports them as met on the schematic with the netlist schematic, because three blocks are still schematics.
+     - The datasheet claimed more than sign-off judged.
+     - The generator quotes sign-off's status and netlist for each row as written, and names the blocks that the transistor testbenches simulate extracted and as schematics.
+     - tests/test_datasheet.py (the status and netlist quoted with their qualifier, and the blocks named), and doc/datasheet.md from the run named there.
+   * - DR28
+     - Typical, 40 mismatch seeds of the feedback network alone. The gain sigma is 0.076 dB at code 13 and 0.067 dB at code 11, against 0.028 dB and 0.048 dB at codes 0 and 15, the only codes that gain_mismatch sampled.
+     - The row sampled the codes that spread least.
+     - gain_mismatch runs all 16 codes and keeps the one furthest from 20 dB in each sample.
+     - Row ``gain_mismatch``, 20 samples at typical, every sample within 19.7 dB to 20.3 dB in the clean-clone CI run named in the README.
+   * - DR29
+     - The model cards behind make chirp, thd_record and noise_record had no prerequisites, so a record after a circuit change reused an old fit and named its own commit, not the fit's.
+     - Stale records.
+     - The cards depend on the circuits, the drawn layouts, the model decks, the fit code, the model and the configuration. Each card names the commit that made it, and each record names its own commit and the fit's.
+     - ``make chirp``, ``make thd_record`` and ``make noise_record``, rerun on the merged design, whose commit each record names.
 
 Budgets recomputed with no fault: power, noise, offset, current-DAC quantisation, leakage at 85 C, settling, level-shifter drive at vdl 1.08 V and vdd 3.6 V, headroom at 3.0 V, and CI time.
