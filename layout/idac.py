@@ -30,7 +30,7 @@ top = layout.create_cell("idac")
 
 LAYERS = {name: layout.layer(number, datatype) for name, (number, datatype) in {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "thickgateox": (44, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0),
     "metal1_pin": (8, 2), "metal1_text": (8, 25), "metal2_pin": (10, 2), "metal2_text": (10, 25)}.items()}
@@ -139,7 +139,7 @@ for net, x in bus_x.items():
 switch = pcell("nmosHV", w="0.6u", l="0.5u", ng=1)
 resistor = pcell("rhigh", w="0.5u", l="98u", b=9)
 capacitor = pcell("cmim", w="25.8u", l="25.8u")
-diode = pcell("dantenna", w="0.78u", l="0.78u")
+protect = pcell("nmosHV", w="1u", l="0.5u", ng=1)
 for k in range(len(COUNTS)):
     row, column = divmod(k, 3)
     gate_y = round(ROW_PITCH * row + column * ROW_PITCH / 3 + 6.75, 1)
@@ -162,10 +162,17 @@ for k in range(len(COUNTS)):
     box("metal1", SWITCH_X + 0.44, gate_y - 0.15, SWITCH_X + 0.74, gate_y + 0.15)
     via("via1", SWITCH_X + 0.59, gate_y)
 
-    # antenna diode above the gate contact, since the gate otherwise reaches the top plate only through rhigh
-    place(diode, SWITCH_X + 0.2, gate_y + 0.45)
-    box("metal1", SWITCH_X + 0.15, gate_y + 0.4, SWITCH_X + 1.03, gate_y + 1.28)
-    box("metal1", SWITCH_X + 0.44, gate_y, SWITCH_X + 0.74, gate_y + 0.4)
+    # antenna protection: an off NMOS on its side above the gate contact, drain row on the gate, source row on vss
+    # Its drain stands in for a dantenna, whose model stops ngspice's transient at a reverse bias of 3 n kT/q.
+    protect_y = gate_y + 0.35
+    place(protect, SWITCH_X + 1.0, protect_y, 1)
+    box("metal1", SWITCH_X + 0.44, gate_y, SWITCH_X + 0.74, protect_y + 0.23)
+    box("poly", SWITCH_X + 1.1, protect_y + 0.34, SWITCH_X + 1.6, protect_y + 0.84)
+    via("cont", SWITCH_X + 1.38, protect_y + 0.59, 0.16)
+    box("metal1", SWITCH_X + 1.25, protect_y + 0.44, SWITCH_X + 1.55, protect_y + 1.2)
+    box("metal1", SWITCH_X, protect_y + 0.9, TAP_X + 0.64, protect_y + 1.2)
+    # One thick-oxide region covers the switch and its protection device, because their own would be closer than TGO.e.
+    box("thickgateox", SWITCH_X - 0.52, y - 0.52, SWITCH_X + 1.52, protect_y + 1.45)
 
     # gate line to the resistor, with the capacitor's stack on the way
     box("metal2", SWITCH_X + 0.44, gate_y - 0.15, RESISTOR_X - 0.13, gate_y + 0.15)
@@ -186,6 +193,9 @@ for k in range(len(COUNTS)):
     via("via4", island, gate_y)
     via("topvia1", island, gate_y, 0.42)
     box("topmetal1", island - 0.73, gate_y - 1.0, x + 1.0, gate_y + 1.0)
+
+# vss column up past the highest protection device
+box("metal1", TAP_X + 0.14, 2 * centre, TAP_X + 0.64, protect_y + 1.2)
 
 # bottom plates joined and returned to vss
 for row in range(5):
