@@ -131,8 +131,8 @@ The plan was read against the specification before design work, and concrete cas
    * - DR24
      - The drawn current DAC. Each switch gate (0.3 um2) reaches the 635 um2 TopMetal1 plate of its slow-edge capacitor only through rhigh, so the kit's antenna deck gives 15 Ant.b_TopMetal1 and 15 Ant.b_TopMetal2 errors. Sign-off runs no antenna rules.
      - Blocks tape-out, and nothing in CI sees it.
-     - A dantenna beside every switch gate, in the layout and the schematic alike.
-     - Row ``antenna_errors``: command testbench ``antenna``, the kit's deck flat on one thread on every drawn block, 0 errors on the DDA and the current DAC in the clean-clone CI run named in the README. The antenna design note gives the runs before and after the diodes.
+     - The drain of an off sg13_hv_nmos (w 1 um, l 0.5 um, gate, source and bulk on vss) on every switch gate, in the layout and the schematic alike. A dantenna served first, but its model stops ngspice's transient where a gate crosses a reverse bias of 3 n kT/q.
+     - Row ``antenna_errors``: command testbench ``antenna``, the kit's deck flat on one thread on every drawn block, 0 errors on the DDA and the current DAC in the clean-clone CI run named in the README. The antenna design note gives the runs before and after the protection, and the whole-circuit runs of both fixes.
    * - DR25
      - The drawn DDA. Cc sits about 347 um from the second stage, the device boxes cover 40.7% of 67,959 um2, the Metal2 buses run 14.7 mm, no guard ring surrounds the quad or the NMOS rows, the tails' centroids are 5.6 um apart, and the mirror, tail and bias rows have no end dummies.
      - Area, and a systematic tail offset to which the bottom-code distortion is sensitive.

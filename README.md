@@ -60,7 +60,7 @@ The drawn blocks pass their own configurations alone (each SIGNOFF PASS):
 | DDA (doc/layout_dda.png) | 42,888 um2 (348.5 x 123.0 um) | 2,143 fF | stability, dda_loop at codes 15 and 0 | 87.1 deg | 89.5 deg | 84.3 deg |
 | Current DAC (doc/layout_idac.png) | 23,759 um2 (163.7 x 145.2 um) | 2,316 fF | test_bias_ratio, idac_ratio into the DDA master diode | 1.12% | 1.17% | 1.30% |
 
-The DDA row is from `signoff run -j 2 signoff/dda.toml` (SIGNOFF PASS) on commit 5c01f24, the compact floorplan of doc/notes/dda-layout.md. The current DAC's row and antenna_errors come from `signoff run -j 2 signoff/idac.toml` and `signoff sim signoff/astmic.toml antenna` on commit 89fc9f9, which added the antenna diodes to the current DAC. The transistor rows above were run on the earlier DDA and current DAC layouts.
+The DDA row is from `signoff run -j 2 signoff/dda.toml` (SIGNOFF PASS) on commit 5c01f24, the compact floorplan of doc/notes/dda-layout.md. The current DAC's row and antenna_errors come from `signoff run -j 3 signoff/idac.toml` (SIGNOFF PASS) and `signoff sim signoff/astmic.toml antenna` on commit e0cb11a, which protects each switch gate with the drain of an off HV NMOS in place of a dantenna (design note on the current DAC's antenna protection). The transistor rows above were run on the earlier DDA and current DAC layouts. On commit e0cb11a the system testbench at typical read function_typical 19.99 dB, power_top 141 uW and current_ratio 0.089, and the dac testbench at fast_hot read test_bias_ratio 1.37%, the figures of the table.
 
 
 

@@ -46,7 +46,7 @@ Segments 0 and 1 consist of their triple alone, and segment 3 of its triple and 
 
 ## Switches, resistors and capacitors
 
-The 15 switches stand in a column right of the bus channel, each with its drain on the ibias bus through a Metal2 strap and its source on its segment's bus through Metal3. The drain strap is on Metal2 because the switch rows are not on the unit grid, and a Metal1 strap would fall beside a base unit's Metal1 on the ibias bus wherever the rows are dealt that way. An antenna diode (dantenna, 0.78 um square) sits above each switch's gate contact, because the gate otherwise reaches its capacitor's TopMetal1 plate only through the gate resistor. A second substrate tie runs beside them. Each gate resistor (rhigh, 0.5 um, l 98 um, 9 bends) lies on its side to the right, and the 1 pF capacitors sit in a 3 x 5 grid over the resistors. Each capacitor's top plate reaches its switch gate through a TopVia1 on a Metal5 island left of its bottom plate and a Metal4 line below the grid. The bottom plates are joined on Metal5 and return to vss through a via stack at the bottom edge.
+The 15 switches stand in a column right of the bus channel, each with its drain on the ibias bus through a Metal2 strap and its source on its segment's bus through Metal3. The drain strap is on Metal2 because the switch rows are not on the unit grid, and a Metal1 strap would fall beside a base unit's Metal1 on the ibias bus wherever the rows are dealt that way. Above each switch's gate contact an off HV NMOS lies on its side with its drain on the gate, as the gate's antenna protection, because the gate otherwise reaches its capacitor's TopMetal1 plate only through the gate resistor (antenna design note). A second substrate tie runs beside them, and its Metal1 carries vss to every protection device. Each gate resistor (rhigh, 0.5 um, l 98 um, 9 bends) lies on its side to the right, and the 1 pF capacitors sit in a 3 x 5 grid over the resistors. Each capacitor's top plate reaches its switch gate through a TopVia1 on a Metal5 island left of its bottom plate and a Metal4 line below the grid. The bottom plates are joined on Metal5 and return to vss through a via stack at the bottom edge.
 
 ## Ports
 
@@ -60,7 +60,7 @@ The 15 switches stand in a column right of the bus channel, each with its drain 
 
 ## Results
 
-From `signoff run -j 2 signoff/idac.toml` on commit 89fc9f9, which ended in SIGNOFF PASS, and `signoff sim signoff/astmic.toml antenna` on the same commit:
+From `signoff run -j 3 signoff/idac.toml` on commit e0cb11a, which ended in SIGNOFF PASS, and `signoff sim signoff/astmic.toml antenna` on the same commit:
 
 | Item | Value |
 |---|---|
@@ -68,15 +68,15 @@ From `signoff run -j 2 signoff/idac.toml` on commit 89fc9f9, which ended in SIGN
 | DRC | no errors (density rules not run) |
 | Antenna rules (the kit's deck, flat) | no errors |
 | LVS | match |
-| Extracted netlist | 224 sg13_hv_nmos (209 units and dummies, 15 switches), 15 rhigh, 15 cap_cmim, 15 dantenna, 474 wiring capacitors, idac.wiring_fF 2,316 |
-| ratio_error_pct, extracted | 1.117% typical (code 5), 1.169% slow_cold (code 2), 1.302% fast_hot (code 5) |
+| Extracted netlist | 239 sg13_hv_nmos (209 units and dummies, 15 switches, 15 antenna protection devices), 15 rhigh, 15 cap_cmim, 456 wiring capacitors, idac.wiring_fF 2,316 |
+| ratio_error_pct, extracted | 1.117% typical (code 5), 1.169% slow_cold (code 2), 1.301% fast_hot (code 5) |
 
-On commit ff3e47d, whose layout is that of 89fc9f9, the dac testbench of the models configuration (`signoff sim signoff/astmic.toml dac --corner typical`), with the extracted DAC and the clocked counter, read test_bias_ratio 1.165%.
+On commit ff3e47d, whose layout had a dantenna on each gate, the dac testbench of the models configuration (`signoff sim signoff/astmic.toml dac --corner typical`), with the extracted DAC and the clocked counter, read test_bias_ratio 1.165%.
 
-The layout before the antenna diodes and the spread of segments 0, 1 and 3 (2026-12-23, same command) read 1.117%, 1.169% and 1.301% extracted and 1.118%, 1.169% and 1.303% on the schematic, and 1.02% to 1.74% (sigma 0.22%) over 20 mismatch samples at typical. The mismatch samples were not run again on the present layout.
+The layout before any antenna protection and the spread of segments 0, 1 and 3 (2026-12-23, same command) read 1.117%, 1.169% and 1.301% extracted and 1.118%, 1.169% and 1.303% on the schematic, and 1.02% to 1.74% (sigma 0.22%) over 20 mismatch samples at typical. The mismatch samples were not run again on the present layout.
 
 The testbench benches/idac_ratio.sp sweeps the code in one DC sweep, so every code is a true operating point.
 
-The whole-circuit testbenches simulate each unit as its own device once the extracted netlist replaces the schematic, which is 224 MOS against 33 in the schematic and 83 in the series-stack schematic before it. With the extracted DAC in place of the schematic, the gain testbench at typical read the same gains (19.983 dB to 19.998 dB) and took 139 s against 103 s, and the dac testbench read 1.170% in both cases and took 139 s against 95 s to 119 s. Each pair ran on the shared machine under changing load, so the times are rough.
+The whole-circuit testbenches simulate each unit as its own device once the extracted netlist replaces the schematic, which was 224 MOS against 33 in the schematic (83 in the series-stack schematic before it) when the times below were taken, and is 239 against 48 with the antenna protection devices. With the extracted DAC in place of the schematic, the gain testbench at typical read the same gains (19.983 dB to 19.998 dB) and took 139 s against 103 s, and the dac testbench read 1.170% in both cases and took 139 s against 95 s to 119 s. Each pair ran on the shared machine under changing load, so the times are rough.
 
 The extracted netlist holds 15 nets that belong to no device terminal, one beside each gate resistor (net_61_95_*, about 71 fF to vss and at most 0.13 fF to a gate node), which sign-off ties to ground through 1e15 ohm. The resistors' own terminals, body on vss included, are as in the schematic. Where those shapes come from in the drawing was not traced; their coupling moves the gate edges by a negligible amount.
