@@ -11,7 +11,11 @@
 * the loop, broken at the amplifier output
 .include broken_loop.sp
 
+* Only the injection vectors are kept, because 64 sweeps of every node of the extracted core took 6 GB.
+.save v(amp) v(out) i(vinject)
+
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let load = 0
@@ -30,11 +34,13 @@ while load < 2
     ac dec 20 10 100meg
     set table = loop_{$name}_{$&code}_v.txt
     wrdata $table v(amp) v(out)
+    destroy all
     alterparam voltage_run = 0
     reset
     ac dec 20 10 100meg
     set table = loop_{$name}_{$&code}_i.txt
     wrdata $table i(vinject)
+    destroy all
     let code = code + 1
   end
   let load = load + 1
