@@ -102,7 +102,7 @@ The plan was read against the specification before design work, and concrete cas
      - Chirp with the code rule f(k) >= f. The tone sits 2.3 to 3 dB down for two thirds of the chirp.
      - Risk, the recorded target would show the gain not held.
      - The code rule carries a margin m and is clamped to code 15; the target reports m = 1 and m = 2.
-     - ``make chirp``, recorded in doc/chirp.md from commit 8d75519 with the fits of f960588. With m = 2 the current fraction is 0.482 at typical (0.583 at slow_cold, 0.359 at fast_hot) and the mean loss 1.06 dB, but the worst loss is 3.34 dB, not about 1 dB: above f(15)/2 the code stays at 15, and the chirp's last part lies above f(15) itself (3.83 kHz at typical, 2.55 kHz at slow_cold). The worst loss therefore falls at the end of the chirp, 5.49 dB at slow_cold. No limit applies.
+     - ``make chirp``, recorded in doc/chirp.md from commit a839ad2 with the fits of the same commit. With m = 2 the current fraction is 0.482 at typical (0.583 at slow_cold, 0.359 at fast_hot) and the mean loss 1.06 dB, but the worst loss is 3.35 dB, not about 1 dB: above f(15)/2 the code stays at 15, and the chirp's last part lies above f(15) itself (3.83 kHz at typical, 2.55 kHz at slow_cold). The worst loss therefore falls at the end of the chirp, 5.49 dB at slow_cold. No limit applies.
    * - DR19
      - Code 15, mismatch. The rhigh units 0.5 um wide give about 0.11 dB of gain sigma, so 3 sigma is about 0.33 dB against 0.3 dB.
      - Likely to fail on some chips.
@@ -157,6 +157,6 @@ The plan was read against the specification before design work, and concrete cas
      - The model cards behind make chirp, thd_record and noise_record had no prerequisites, so a record after a circuit change reused an old fit and named its own commit, not the fit's.
      - Stale records.
      - The cards depend on the circuits, the drawn layouts, the model decks, the fit code, the model and the configuration. Each card names the commit that made it, and each record names its own commit and the fit's.
-     - ``make chirp``, ``make thd_record`` and ``make noise_record``, rerun from commit 8d75519 with the fits made at f960588 (the compact DDA and the current DAC's diodes), which each record names.
+     - ``make chirp``, ``make thd_record`` and ``make noise_record``, rerun from commit a839ad2 with the fits made at the same commit (the compact DDA and the current DAC's antenna protection), which each record names.
 
 Budgets recomputed with no fault: power, noise, offset, current-DAC quantisation, leakage at 85 C, settling, level-shifter drive at vdl 1.08 V and vdd 3.6 V, headroom at 3.0 V, and CI time.

@@ -13,7 +13,23 @@ The three sign-off corners pair slow devices with the cold end and the low suppl
 
 ## Results
 
-The DDA and the current DAC are simulated extracted from their layouts, and the other blocks from their schematics. The figures are from `signoff sim -j 3 crossings/astmic.toml gain thd stability lshift` at the six crossings on 2026-12-23, at commit 5aa61c9 (the configuration was renamed crossings/crossings.toml afterwards, with no other change), 11 min 44 s on three cores.
+The latest run took the compact DDA layout and the current DAC with the off-NMOS antenna protection on its switch gates, both extracted, with the other blocks from their schematics. `make crossings JOBS=6` (`signoff sim -j 6 crossings/crossings.toml gain thd stability lshift dac` at the six crossings) ran at commit a839ad2 on 2026-12-23 in 9 min 23 s. Its stability runs at ss_cold_high_supply, ff_hot_low_supply and ff_hot_slow_passives were killed out of memory (the stability memory note), and were run again at commit e200717, which changes only what the stability testbench saves, with `signoff sim -j 3 crossings/crossings.toml stability` at those three crossings.
+
+| Crossing | Gain at 20 Hz, lowest and highest of 16 codes (dB) | Loop balance (mV) | THD, 80 mVrms 1 kHz code 15 (%) | Phase margin, worst (deg) | Bias readout error, worst (%) | Level shifter rise, fall (ns) |
+|---|---|---|---|---|---|---|
+| ss_cold_high_supply | 19.963, 19.998 | 0.032 | 0.0039 | 89.1 | 1.208 | 8.9, 14.1 |
+| ss_hot_low_supply | 19.977, 19.998 | 0.054 | 0.0128 | 88.1 | 1.143 | 11.5, 19.4 |
+| ff_hot_low_supply | 19.995, 19.998 | 0.064 | 0.0084 | 84.6 | 1.160 | 7.7, 14.8 |
+| ff_cold_high_supply | 19.991, 19.998 | 0.038 | 0.0025 | 83.2 | 1.248 | 5.6, 10.3 |
+| ss_cold_fast_passives | 19.990, 19.998 | 0.035 | 0.0161 | 85.2 | 1.117 | 9.8, 15.9 |
+| ff_hot_slow_passives | 19.984, 19.999 | 0.060 | 0.0024 | 87.0 | 1.383 | 6.6, 12.8 |
+| Limit | 19.7 to 20.3 | 1 | 1 | 45 | 5 | 1000 (budget) |
+
+Every operating point of these testbenches was a true DC solution, and the clocked dac testbench ran through at all six crossings with 5 fF from every node to ground.
+
+### Earlier runs
+
+The runs below took the first DDA layout and the current DAC without antenna protection. The DDA and the current DAC are simulated extracted from their layouts, and the other blocks from their schematics. The figures are from `signoff sim -j 3 crossings/astmic.toml gain thd stability lshift` at the six crossings on 2026-12-23, at commit 5aa61c9 (the configuration was renamed crossings/crossings.toml afterwards, with no other change), 11 min 44 s on three cores.
 
 | Crossing | Gain at 20 Hz, lowest and highest of 16 codes (dB) | Loop balance (mV) | THD, 80 mVrms 1 kHz code 15 (%) | Phase margin, worst (deg) | Level shifter rise, fall (ns) |
 |---|---|---|---|---|---|

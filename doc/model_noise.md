@@ -52,9 +52,9 @@ The fitted Verilog-A model of each corner runs .noise with the 2.2 kohm source a
 | fast_hot | 11 | 196.1 | 91.5 | 76.6 | 6.14 | 5.79 | 3287 |
 | fast_hot | 12 | 194.0 | 87.7 | 72.1 | 5.92 | 5.86 | 3865 |
 | fast_hot | 13 | 192.4 | 84.2 | 67.8 | 5.71 | 5.92 | 4542 |
-| fast_hot | 14 | 191.3 | 81.1 | 63.9 | 5.53 | 5.99 | 5334 |
+| fast_hot | 14 | 191.3 | 81.1 | 63.9 | 5.53 | 5.99 | 5335 |
 | fast_hot | 15 | 190.6 | 78.5 | 60.4 | 5.38 | 6.07 | 6261 |
 
 ## Run
 
-Made on 2026-12-23 from commit 8d75519 by `make noise_record`, with the model fitted at commit f960588 at every corner.
+Made on 2026-12-23 from commit a839ad2 by `make noise_record`, with the model fitted at commit a839ad2 at every corner.

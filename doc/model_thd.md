@@ -15,4 +15,4 @@ The fitted Verilog-A model of each corner is driven through the 2.2 kohm source 
 
 ## Run
 
-Made on 2026-12-23 from commit 8d75519 by `make thd_record`, with the model fitted at commit f960588 at every corner.
+Made on 2026-12-23 from commit a839ad2 by `make thd_record`, with the model fitted at commit a839ad2 at every corner.
