@@ -91,7 +91,7 @@ The plan was read against the specification before design work, and concrete cas
    * - DR16
      - CI time. The last run's slowest group took 1148 s under the transient fallback, and the mismatch gain row, the fault and per-unit DAC devices add thousands of CPU seconds.
      - Likely to pass 30 minutes.
-     - Static testbenches drive the level-shifter inputs directly (the sequencer's 680 MOS leave them), the mismatch gain row ran two codes until DR28 (all 16 since, about 800 CPU s for its 20 samples), the fault is aimed at the gain testbench, and the fallback is cured first.
+     - Static testbenches drive the level-shifter inputs directly (the sequencer's 680 MOS leave them), the mismatch gain row ran two codes until DR28 (all 16 since, about 40 CPU s a sample in a two-sample run at typical), the fault is aimed at the gain testbench, and the fallback is cured first.
      - The README's run line gives the time of the whole run with the extracted core, the model, the logic, the flow and the antenna deck: 16 min 54 s on 8 cores on a clean clone of b18edf9, with gain_mismatch over all 16 codes, the slowest testbench system at slow_cold (380 s) and the model testbench about 150 s a corner.
    * - DR17
      - Model at fast_hot, 80 mVrms. Swing limits fitted at 3.0 V clip a tone peaking at 2.92 V at 3.6 V.
