@@ -19,8 +19,8 @@ def _tables(folder, stem):
     return [read_table(Path(folder) / f"{stem}_{code}.txt") for code in CODES]
 
 
-def _closed_loop(table, where):
-    return column(table, "frequency", where).real, column(table, "v(out)", where) / column(table, "v(src)", where)
+def _closed_loop(table, where, source="v(src)"):
+    return column(table, "frequency", where).real, column(table, "v(out)", where) / column(table, source, where)
 
 
 def gain(folder, **_):
@@ -42,16 +42,12 @@ def gain_spread(folder, codes=CODES, nominal_db=20.0, **_):
     return [figure("gain_worst_db", worst), *(figure(f"gain_db_code{code}", gain) for code, gain in zip(codes, gains))]
 
 
-def _transfer(folder, stem, source):
-    table = read_table(Path(folder) / f"{stem}.txt")
-    return column(table, "frequency", stem).real, column(table, "v(out)", stem) / column(table, source, stem)
-
-
 def rejection(folder, code):
     """(frequency, input-referred supply rejection in dB) of one code: the gain from the source over the gain from
     the ripple on vdd."""
-    frequency, through_signal = _transfer(folder, f"psrr_signal_{code}", "v(src)")
-    ripple_frequency, through_supply = _transfer(folder, f"psrr_supply_{code}", "v(supply)")
+    signal, supply = f"psrr_signal_{code}", f"psrr_supply_{code}"
+    frequency, through_signal = _closed_loop(read_table(Path(folder) / f"{signal}.txt"), signal)
+    ripple_frequency, through_supply = _closed_loop(read_table(Path(folder) / f"{supply}.txt"), supply, "v(supply)")
     if ripple_frequency.shape != frequency.shape or not np.allclose(ripple_frequency, frequency):
         raise MeasurementError(f"psrr: the source and ripple runs of code {code} are on other frequencies")
     return frequency, loop.db(through_signal) - loop.db(through_supply)
