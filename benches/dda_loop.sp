@@ -5,6 +5,7 @@
 .include ../circuits/lshift.sp
 .include ../circuits/lshift_bank.sp
 .include ../circuits/testmux.sp
+.include ../circuits/vsw.sp
 .param code=15 voltage_run=1
 .options method=gear reltol=1e-4
 

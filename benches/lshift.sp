@@ -2,16 +2,18 @@
 .include ../circuits/lshift.sp
 .options method=gear reltol=1e-4
 
-xbit vdd vdl 0 a t tb lshift
+xbit vdd vdd vdl 0 a t tb s sb lshift
 
 * supplies and input
 Vvdd vdd 0 {vdd}
 Vvdl vdl 0 {vdl}
 Va a 0 pwl(0 0 2u 0 2.002u {vdl} 6u {vdl} 6.002u 0)
 
-* both dac switch banks on each output
+* the current dac switches on t and tb, the feedback switches on s and sb
 Ct t 0 1p
 Ctb tb 0 1p
+Cs s 0 0.3p
+Csb sb 0 0.3p
 
 .tran 2n 10u 0 5n
 .control

@@ -3,6 +3,7 @@
 .include netlist.sp
 .param code=15
 
+* the feedback switches driven at vdd levels, with their wells on vdd in place of vsw
 xrdac vdd 0 out fb vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 rdac
 Vvdd vdd 0 {vdd}
 Vout out 0 {vdd/2}

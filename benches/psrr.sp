@@ -15,11 +15,20 @@ Vsource src vcm dc 0 ac {signal}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+let vsw_drop_mv = 0
 foreach code 0 15
   alterparam code = $code
   alterparam ripple = 1
   alterparam signal = 0
   reset
+
+  * a false operating point with vsw near vss would leave the core off
+  op
+  let drop_mv = 1000 * (v(supply) - v(xdut.vsw))
+  if drop_mv > vsw_drop_mv
+    let vsw_drop_mv = drop_mv
+  end
+
   ac dec 20 10 10k
   set table = psrr_supply_{$code}.txt
   wrdata $table v(out) v(supply)
@@ -31,5 +40,6 @@ foreach code 0 15
   set table = psrr_signal_{$code}.txt
   wrdata $table v(out) v(src)
 end
+print vsw_drop_mv
 .endc
 .end

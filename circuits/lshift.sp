@@ -1,5 +1,5 @@
 * lshift
-.subckt lshift vdd vdl vss a t tb
+.subckt lshift vdd vsw vdl vss a t tb s sb
 
 * input inverter on vdl
 xinvp ab a vdl vdl sg13_hv_pmos w=1u l=0.4u ; hv device works from 1.08 v, light load
@@ -24,5 +24,12 @@ xtp t xb vdd vdd sg13_hv_pmos w=1u l=0.4u ; 1 pf in tens of ns, modest supply sp
 xtn t xb vss vss sg13_hv_nmos w=0.5u l=0.45u ; 1 pf in tens of ns, modest supply spikes
 xtbp tb x vdd vdd sg13_hv_pmos w=1u l=0.4u ; as t
 xtbn tb x vss vss sg13_hv_nmos w=0.5u l=0.45u ; as t
+
+* feedback switch drivers on vsw
+* Only these two inverters sit on vsw, so a code step draws just the feedback gates' charge from it.
+xsp s xb vsw vsw sg13_hv_pmos w=1u l=0.4u ; as t, off with its gate at vdd and vsw up to 150 mV below
+xsn s xb vss vss sg13_hv_nmos w=0.5u l=0.45u ; as t
+xsbp sb x vsw vsw sg13_hv_pmos w=1u l=0.4u ; as s
+xsbn sb x vss vss sg13_hv_nmos w=0.5u l=0.45u ; as s
 
 .ends lshift
