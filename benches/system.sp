@@ -1,4 +1,4 @@
-* system: the whole circuit from a supply ramp, a 200 Hz tone through code steps
+* system: the whole circuit from a supply ramp, a 200 Hz tone through code steps, then the steps again in silence
 .include ../circuits/astmic.sp
 * Tighter node and current tolerances, time grids of 0.1 us across the vdl ramp, the reset
 * and the code steps, and 0.1 ns code edges: with other settings ngspice stops with
@@ -31,9 +31,21 @@ Vgrid_e6 grid_e6 0 pulse(0 1 34.998m 0.1u 0.1u 0.1u 0.4u 10)
 Rgrid_e6 grid_e6 0 1g
 Vgrid_e7 grid_e7 0 pulse(0 1 40.998m 0.1u 0.1u 0.1u 0.4u 10)
 Rgrid_e7 grid_e7 0 1g
+Vgrid_e8 grid_e8 0 pulse(0 1 46.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e8 grid_e8 0 1g
+Vgrid_e9 grid_e9 0 pulse(0 1 55.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e9 grid_e9 0 1g
+Vgrid_e10 grid_e10 0 pulse(0 1 58.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e10 grid_e10 0 1g
+Vgrid_e11 grid_e11 0 pulse(0 1 63.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e11 grid_e11 0 1g
+Vgrid_e12 grid_e12 0 pulse(0 1 65.998m 0.1u 0.1u 0.1u 0.4u 10)
+Rgrid_e12 grid_e12 0 1g
 
 * tone, source and loads
-Vsource src vcm dc 0 sin(0 20m 200)
+* The second sine cancels the first from 50 ms, a whole number of periods, so the tone stops at a zero crossing.
+Vsource src tone dc 0 sin(0 20m 200)
+Vtone_stop tone vcm dc 0 sin(0 -20m 200 50m)
 Rsource src inp 2.2k
 Cout out 0 5p
 Ctest test 0 10p
@@ -43,26 +55,26 @@ Vclk clk 0 0
 Vreset rst_n 0 pwl(0 0 90u 0 90.002u {vdl})
 Vtest_en test_en 0 0
 Vtest_sel test_sel 0 0
-Vcode0 code0 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl})
-Vcode1 code1 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl})
-Vcode2 code2 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl})
-Vcode3 code3 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl})
-Vcode4 code4 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl})
-Vcode5 code5 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl})
-Vcode6 code6 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl})
-Vcode7 code7 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl})
-Vcode8 code8 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 41m {vdl} 41.0000001m 0)
-Vcode9 code9 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0)
-Vcode10 code10 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 41m {vdl} 41.0000001m 0)
-Vcode11 code11 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0)
-Vcode12 code12 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 41m {vdl} 41.0000001m 0)
-Vcode13 code13 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0)
-Vcode14 code14 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 25m {vdl} 25.0000001m 0 30m 0 30.0000001m {vdl} 41m {vdl} 41.0000001m 0)
+Vcode0 code0 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 47m {vdl} 47.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode1 code1 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl} 47m {vdl} 47.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode2 code2 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 47m {vdl} 47.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode3 code3 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl} 47m {vdl} 47.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode4 code4 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 47m {vdl} 47.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode5 code5 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl} 47m {vdl} 47.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode6 code6 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 47m {vdl} 47.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode7 code7 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 41m 0 41.0000001m {vdl} 47m {vdl} 47.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode8 code8 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 41m {vdl} 41.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode9 code9 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode10 code10 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 41m {vdl} 41.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode11 code11 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode12 code12 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 41m {vdl} 41.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode13 code13 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 35m {vdl} 35.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 64m 0 64.0000001m {vdl})
+Vcode14 code14 0 pwl(0 0 0.1m 0 0.1000001m {vdl} 10m {vdl} 10.0000001m 0 20m 0 20.0000001m {vdl} 25m {vdl} 25.0000001m 0 30m 0 30.0000001m {vdl} 41m {vdl} 41.0000001m 0 56m 0 56.0000001m {vdl} 59m {vdl} 59.0000001m 0 66m 0 66.0000001m {vdl})
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5u 47m 0 20u
-wrdata system.txt v(out) v(src) v(vdd) v(vdl) i(vvdd) i(vvdl)
+tran 5u 69m 0 20u
+wrdata system.txt v(out) v(src) v(vdd) v(vdl) i(vvdd) i(vvdl) v(xdut.xcore.vsw)
 .endc
 .end

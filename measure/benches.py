@@ -53,14 +53,18 @@ def rejection(folder, code):
     return frequency, loop.db(through_signal) - loop.db(through_supply)
 
 
+PSRR_POINTS = ((100.0, "100hz"), (217.0, "217hz"), (1e3, "1khz"))
+
+
 def psrr(folder, codes=(0, TOP), **_):
-    """Supply rejection at 100 Hz and 1 kHz at each code, and the worst of the codes at 1 kHz."""
+    """Supply rejection at 100 Hz, 217 Hz (a radio's burst rate) and 1 kHz at each code, and the worst of the codes
+    at 1 kHz."""
     lines, worst = [], []
     for code in codes:
         frequency, rejection_db = rejection(folder, code)
-        low, high = (loop.at_frequency(frequency, rejection_db, point) for point in (100.0, 1e3))
-        lines += [figure(f"psrr_100hz_code{code}_db", low), figure(f"psrr_1khz_code{code}_db", high)]
-        worst.append(high)
+        for point, name in PSRR_POINTS:
+            lines.append(figure(f"psrr_{name}_code{code}_db", loop.at_frequency(frequency, rejection_db, point)))
+        worst.append(loop.at_frequency(frequency, rejection_db, 1e3))
     if not worst:
         raise MeasurementError("psrr: no codes to read")
     return [figure("psrr_1khz_db", min(worst)), *lines]
@@ -183,8 +187,9 @@ def dac_readout(folder, settle=0.6, **_):
     return _ratio_figures(currents, "itest") + [figure("itest_na_reset", reset * 1e9), figure("clock_period_us", period * 1e6)]
 
 
-def system(folder, tone_hz, top_start, bottom_start, span, steps, bubble_start, thermometer_start, **_):
-    """Tone gain and power at the top code, the bottom-code current ratio, step excursions and the bubbled code."""
+def system(folder, tone_hz, top_start, bottom_start, span, steps, bubble_start, thermometer_start, clicks=(), **_):
+    """Tone gain and power at the top code, the bottom-code current ratio, the tone's move on a code step, the bubbled
+    code, and the click and vsw's droop of each code step made with the tone stopped."""
     table = read_table(Path(folder) / "system.txt")
     time, out, source = (column(table, name, "system") for name in ("time", "v(out)", "v(src)"))
     supply, logic = column(table, "v(vdd)", "system"), column(table, "v(vdl)", "system")
@@ -202,11 +207,21 @@ def system(folder, tone_hz, top_start, bottom_start, span, steps, bubble_start, 
              figure("current_ratio", bottom_current / top_current),
              figure("top_current_ua", top_current * 1e6),
              figure("bottom_current_ua", bottom_current * 1e6)]
-    glitches = [step_excursion(time, out, tone_hz, when, span) * 1e3 for _, when in steps]
-    lines += [figure(f"step_glitch_mv_{name}", glitch) for (name, _), glitch in zip(steps, glitches)]
-    lines.append(figure("step_glitch_mv", max(glitches)))
+    moves = [step_excursion(time, out, tone_hz, when, span) * 1e3 for _, when in steps]
+    lines += [figure(f"tone_move_mv_{name}", move) for (name, _), move in zip(steps, moves)]
+    lines.append(figure("tone_move_mv", max(moves)))
     bubble, thermometer = mean(analog, bubble_start), mean(analog, thermometer_start)
     lines.append(figure("bubble_current_error_pct", 100 * (bubble / thermometer - 1)))
+
+    if clicks:
+        switch_supply = column(table, "v(xdut.xcore.vsw)", "system")
+        lines.append(figure("vsw_drop_top_mv", mean(supply - switch_supply, top_start) * 1e3))
+        figures = {name: (click(time, out, when), droop(time, switch_supply, when)) for name, when in clicks}
+        for name, ((filtered, raw), sag) in figures.items():
+            lines += [figure(f"click_mv_{name}", filtered * 1e3), figure(f"click_raw_mv_{name}", raw * 1e3),
+                      figure(f"vsw_droop_mv_{name}", sag * 1e3)]
+        lines += [figure("click_mv", max(filtered for (filtered, _), _ in figures.values()) * 1e3),
+                  figure("vsw_droop_mv", max(sag for _, sag in figures.values()) * 1e3)]
     return lines
 
 
@@ -217,6 +232,50 @@ def step_excursion(time, out, tone_hz, when, span, window=0.5e-3):
     offset = float(np.mean(tone.uniform(time, out - tone.fitted(time, tone_hz, peak, phase), settled, settled + span / 2, 400)[1]))
     grid, wave = tone.uniform(time, out, when, when + window, 2000)
     return float(np.max(np.abs(wave - tone.fitted(grid, tone_hz, peak, phase, offset))))
+
+
+def lowpass(time, value, start, stop, corner_hz=20e3, step=10e-9):
+    """(grid, value through a second-order Butterworth low-pass at corner_hz), on an even grid of step from start to
+    stop, settled at value(start) when it begins. The grid must be fine enough to keep the area of the switch spikes."""
+    grid, wave = tone.uniform(time, value, start, stop, int(round((stop - start) / step)))
+    warp = math.tan(math.pi * corner_hz * step)
+    norm = 1 / (1 + math.sqrt(2) * warp + warp ** 2)
+    b0 = warp ** 2 * norm
+    b1, b2 = 2 * b0, b0
+    a1, a2 = 2 * (warp ** 2 - 1) * norm, (1 - math.sqrt(2) * warp + warp ** 2) * norm
+
+    # bilinear biquad, transposed direct form II, on the distance from the first sample
+    moved = wave - wave[0]
+    filtered = np.empty_like(moved)
+    first = second = 0.0
+    for index, sample in enumerate(moved):
+        result = b0 * sample + first
+        first = b1 * sample - a1 * result + second
+        second = b2 * sample - a2 * result
+        filtered[index] = result
+    return grid, filtered + wave[0]
+
+
+def click(time, out, when, settle=2e-3, window=0.5e-3, lead=20e-6):
+    """(filtered, raw) peak distance of out from its settled level over the window after a code step: out through the
+    audio band's 20 kHz low-pass, and out as simulated. The settled level is out's mean over the window that begins
+    settle after the step."""
+    settled = float(np.mean(tone.uniform(time, out, when + settle, when + settle + window, 400)[1]))
+    grid, filtered = lowpass(time, out, when - lead, when + window)
+    after = grid >= when
+    inside = (np.asarray(time) >= when) & (np.asarray(time) <= when + window)
+    if not np.any(inside):
+        raise MeasurementError(f"no time point in the {window:g} s after the step at {when:g} s")
+    return float(np.max(np.abs(filtered[after] - settled))), float(np.max(np.abs(np.asarray(out)[inside] - settled)))
+
+
+def droop(time, supply, when, window=0.5e-3):
+    """How far a supply falls below its level at a code step, over the window after it."""
+    time, supply = np.asarray(time), np.asarray(supply)
+    inside = (time >= when) & (time <= when + window)
+    if when < time[0] or not np.any(inside):
+        raise MeasurementError(f"no time point in the {window:g} s after the step at {when:g} s")
+    return float(np.interp(when, time, supply) - np.min(supply[inside]))
 
 
 def demo(folder, **_):
@@ -253,6 +312,17 @@ def _codes(text):
     return codes
 
 
+def _clicks(text):
+    """Named step times, as 0to15:56m,15to0:59m."""
+    steps = []
+    for item in text.split(","):
+        name, separator, when = item.partition(":")
+        if not separator or not name:
+            raise argparse.ArgumentTypeError(f"a click is NAME:TIME, not {item}")
+        steps.append((name, _quantity(when)))
+    return steps
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure", description="Print a bench's figures from its run folder.")
     parser.add_argument("bench", choices=["gain", "gain_spread", "psrr", "noise", "thd", "stability", "dac", "system", "demo"])
@@ -264,6 +334,7 @@ def main(argv=None):
     parser.add_argument("--vector", default="i(vmaster)", help="dac with --sweep: the current read")
     parser.add_argument("--sweep", action="store_true", help="dac: one DC sweep over the codes in place of the clocked run")
     parser.add_argument("--timeline", help="system: top,bottom,span,step0to15,step14to15,bubble,thermometer in seconds")
+    parser.add_argument("--clicks", type=_clicks, default=(), help="system: code steps with the tone stopped, as 0to15:56m,15to0:59m")
     parser.add_argument("--table", action="store_true", help="demo: a table for the terminal instead of figures")
     args = parser.parse_args(argv)
     try:
@@ -278,7 +349,8 @@ def main(argv=None):
             if not args.timeline:
                 raise MeasurementError("system needs --timeline")
             top, bottom, span, full, last, bubble, thermometer = map(_quantity, args.timeline.split(","))
-            lines = system(args.folder, args.frequency, top, bottom, span, [("0to15", full), ("14to15", last)], bubble, thermometer)
+            lines = system(args.folder, args.frequency, top, bottom, span, [("0to15", full), ("14to15", last)], bubble, thermometer,
+                           clicks=args.clicks)
         elif args.bench == "stability":
             lines = stability(args.folder, codes=args.codes)
         elif args.bench == "psrr":

@@ -239,6 +239,31 @@ def supply_rejection(folder):
     return {code: rejection(folder, code) for code in (0, TOP)}
 
 
+STEPS = (("0to15", "code 0 to 15"), ("15to0", "code 15 to 0"), ("14to15", "code 14 to 15"))
+
+
+def bench_figures(folder):
+    """{name: value} of the figures that a testbench's readout printed (post.log in its run folder)."""
+    path = Path(folder) / "post.log"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; give the folder of a sign-off build")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise DatasheetError(f"{path}: {match[1]} has the value '{match[2]}', not a number") from None
+    return figures
+
+
+def step_figure(figures, name, corner):
+    if name not in figures:
+        raise DatasheetError(f"the system testbench printed no {name} at {corner}")
+    return figures[name]
+
+
 def figure_text(value):
     return f"{value:.5g}"
 
@@ -365,7 +390,7 @@ The code k is the number of ones on code0 to code14, from 0 to 15. The blocks fo
 | Feedback resistors | RS(k) = 100 kohm 12^((15-k)/15), RF(k) = 9 RS(k) |
 | Bandwidth | f(k) = 1 / (2 pi RF(k) CF), with CF = 44 pF |
 
-The bias current comes from a thermometer-coded current DAC that mirrors IREF, and RS and RF are two rhigh strings from one unit strip with a transmission gate across each switched segment. A level-shifter bank takes the code from vdl to vdd, and a test mux puts the bias replica or the output onto the test pin.
+The bias current comes from a thermometer-coded current DAC that mirrors IREF, and RS and RF are two rhigh strings from one unit strip with a transmission gate across each switched segment. A level-shifter bank takes the code from vdl to vdd, and a test mux puts the bias replica or the output onto the test pin. The feedback switches' wells and their gate drivers run from vsw, a copy of vdd low-passed inside the block by an rhigh string and gate capacitors, because a ripple on them would reach the Mohm strings and appear at fb as an input.
 
 ## Use
 
@@ -373,7 +398,9 @@ The DSP picks the lowest code whose f(k) is at least the bandwidth that the sign
 
 ### Supplies
 
-The analog blocks run from vdd, and the sequencer and the inputs of the level shifters from vdl. The host feeds the reference current into iref and holds vcm at vdd/2. Every bias derives from IREF, so the circuit starts with its supplies, which may ramp in any order. Until vdl is up a level shifter may hold either state, and the code becomes valid when vdl settles.
+The analog blocks run from vdd, and the sequencer and the inputs of the level shifters from vdl. The host feeds the reference current into iref and holds vcm at vdd/2. Every bias derives from IREF, so the circuit starts with its supplies, which may ramp in any order. Until vdl is up a level shifter may hold either state, and the code becomes valid when vdl settles. The inner switch supply vsw follows vdd with a time constant of 1.6 ms to 3.4 ms over the corners, so it settles within about 30 ms of power-up.
+
+vcm is the signal's reference. A ripple on vcm reaches out about 9 times larger at 1 kHz, as an input's would, so the chip must decouple it. The supply rejection below is that of vdd alone.
 
 ### Normal operation
 
@@ -486,7 +513,23 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
               "from the psrr testbench. vcm and IREF are the testbench's own references and carry no ripple.", ""]
     lines += table(["Frequency", "Code", *(f"{corner} (dB)" for corner in sheet.corners)],
                    [[f"{point:g} Hz", str(code), *(f"{loop.at_frequency(*rejections[corner][code], point):.1f}" for corner in sheet.corners)]
-                    for point in (100.0, 1e3) for code in (0, TOP)])
+                    for point in (100.0, 217.0, 1e3) for code in (0, TOP)])
+    lines += ["", f"Run: {run}.", ""]
+
+    # code steps
+    steps = {corner: bench_figures(corner_folder(build, "system", corner)) for corner in sheet.corners}
+    lines += ["## Code steps", "",
+              "The system testbench steps the code with the tone stopped. The click is out through a 20 kHz second-order "
+              "low-pass (the audio band that the next stage keeps), its peak distance from the settled level within 0.5 ms of "
+              "the step. The raw peak adds the spikes of a few ns at the switch edges, which lie far above the audio band. "
+              "The droop is that of vsw. With a 200 Hz tone present, a step also moves the tone from one code's response to "
+              "the other's, which is the filter's state and not a click.", ""]
+    step_rows = [(f"click_mv_{name}", f"Click, {words} (mV)") for name, words in STEPS]
+    step_rows += [(f"click_raw_mv_{name}", f"Raw peak, {words} (mV)") for name, words in STEPS]
+    step_rows += [(f"vsw_droop_mv_{name}", f"vsw droop, {words} (mV)") for name, words in STEPS]
+    step_rows += [(f"tone_move_mv_{name}", f"Tone move with the tone, {words} (mV)") for name, words in STEPS if name != "15to0"]
+    lines += table(["Figure", *sheet.corners], [[words, *(f"{step_figure(steps[corner], key, corner):.2f}" for corner in sheet.corners)]
+                                                 for key, words in step_rows])
     lines += ["", f"Run: {run}.", ""]
 
     # plots
@@ -511,7 +554,8 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
     # pictures and records made elsewhere
     lines += ["## Layout", ""]
     missing = []
-    for name, words in (("layout_dda.png", "Layout of the DDA"), ("layout_idac.png", "Layout of the current DAC")):
+    for name, words in (("layout_dda.png", "Layout of the DDA"), ("layout_idac.png", "Layout of the current DAC"),
+                        ("layout_vsw.png", "Layout of the switch supply")):
         if (folder / name).is_file():
             lines += [f"![{words}]({name})", "", f"{words}, drawn from its GDS by make layout.", ""]
         else:

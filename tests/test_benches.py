@@ -165,7 +165,7 @@ def test_command_line_fails_on_missing_tables(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("first, second", [(2e-3, 6e-3), (6e-3, 2e-3)])
-def test_worst_step_glitch_in_both_orders(tmp_path, first, second):
+def test_worst_tone_move_in_both_orders(tmp_path, first, second):
     time = np.linspace(0, 40e-3, 200001)
     source = 1.65 + 0.01 * np.sin(2 * np.pi * 200 * time)
     out = 1.65 + 0.1 * np.sin(2 * np.pi * 200 * time)
@@ -176,8 +176,92 @@ def test_worst_step_glitch_in_both_orders(tmp_path, first, second):
                                           "v(vdl)": np.full_like(time, 1.2), "i(vvdd)": -current, "i(vvdl)": np.full_like(time, -1e-9)})
     steps = [("0to15", 20e-3), ("14to15", 30e-3)]
     lines = dict(line.split(" = ") for line in benches.system(tmp_path, 200, 0, 10e-3, 5e-3, steps, 35e-3, 35e-3))
-    assert float(lines["step_glitch_mv"]) == pytest.approx(6.0, rel=0.02)
-    assert float(lines["step_glitch_mv_0to15"]) == pytest.approx(first * 1e3, rel=0.02)
+    assert float(lines["tone_move_mv"]) == pytest.approx(6.0, rel=0.02)
+    assert float(lines["tone_move_mv_0to15"]) == pytest.approx(first * 1e3, rel=0.02)
+
+
+def test_lowpass_step_overshoots_as_butterworth():
+    # a second-order Butterworth step overshoots by 4.32%
+    time = np.array([0, 100e-6, 100.0001e-6, 400e-6])
+    value = np.array([1.0, 1.0, 1.01, 1.01])
+    grid, filtered = benches.lowpass(time, value, 50e-6, 400e-6)
+    assert filtered[0] == pytest.approx(1.0)
+    assert np.max(filtered) - 1.0 == pytest.approx(0.01 * 1.0432, rel=2e-3)
+    assert filtered[-1] == pytest.approx(1.01, abs=1e-6)
+    assert grid[np.argmax(filtered)] > 100e-6
+
+
+@pytest.mark.parametrize("frequency, gain", [(1e3, 1.0), (20e3, 2 ** -0.5), (40e3, 1 / np.sqrt(17))])
+def test_lowpass_passes_the_audio_band(frequency, gain):
+    time = np.linspace(0, 2e-3, 400001)
+    grid, filtered = benches.lowpass(time, np.sin(2 * np.pi * frequency * time), 0, 2e-3)
+    late = grid > 1e-3
+    assert np.max(np.abs(filtered[late])) == pytest.approx(gain, rel=5e-3)
+
+
+def test_lowpass_keeps_a_spike_area():
+    # a 10 ns spike of 100 mV has an area of 1 nVs, and the impulse response peaks at exp(-pi/4) w0
+    time = np.array([0, 100e-6, 100.0000001e-6, 100.01e-6, 100.0100001e-6, 200e-6])
+    value = np.array([0, 0, 0.1, 0.1, 0, 0])
+    _, filtered = benches.lowpass(time, value, 50e-6, 200e-6, step=1e-9)
+    assert np.max(filtered) == pytest.approx(1e-9 * np.exp(-np.pi / 4) * 2 * np.pi * 20e3, rel=0.01)
+
+
+def test_click_of_a_known_step():
+    # out settles 2 mV higher 0.1 ns after the step, with a 50 mV spike of 10 ns on the edge
+    time = np.sort(np.concatenate([np.linspace(0, 14e-3, 14001), [10.0000001e-3, 10.0000101e-3, 10.0000102e-3]]))
+    out = np.where(time > 10e-3, 1.652, 1.65)
+    out[(time > 10e-3) & (time <= 10.0000101e-3)] = 1.70
+    filtered, raw = benches.click(time, out, 10e-3)
+    assert raw == pytest.approx(0.048, rel=1e-3)
+    assert filtered == pytest.approx(0.002, rel=0.05)
+
+
+def test_droop_of_a_known_sag():
+    time = np.linspace(0, 4e-3, 4001)
+    sag = np.where(time > 2e-3, 0.1 * np.exp(-(time - 2e-3) / 1e-3), 0)
+    assert benches.droop(time, 3.3 - sag, 2e-3) == pytest.approx(0.1, rel=2e-3)
+    assert benches.droop(time, 3.3 + sag, 2e-3) == pytest.approx(0.0, abs=1e-9)
+
+
+def write_click_table(folder, first, second, sags, vsw=True):
+    """Out steps by first at 20 ms and by second at 25 ms, after a tone that stops at 15 ms; vsw sags by sags[0] and
+    then sags[1] in all."""
+    time = np.sort(np.concatenate([np.linspace(0, 30e-3, 300001), [20.0000001e-3, 25.0000001e-3]]))
+    tone = np.sin(2 * np.pi * 200 * time) * (time < 15e-3)
+    out = 1.65 + 0.1 * tone + np.where(time > 20e-3, first, 0) + np.where(time > 25e-3, second, 0)
+    switch_supply = 3.25 - np.where(time > 20e-3, sags[0], 0) - np.where(time > 25e-3, sags[1] - sags[0], 0)
+    current = np.full_like(time, 20e-6)
+    table = {"time": time, "v(out)": out, "v(src)": 1.65 + 0.01 * tone, "v(vdd)": np.full_like(time, 3.3),
+             "v(vdl)": np.full_like(time, 1.2), "i(vvdd)": -current, "i(vvdl)": np.full_like(time, -1e-9)}
+    if vsw:
+        table["v(xdut.xcore.vsw)"] = switch_supply
+    write_table(folder / "system.txt", table)
+
+
+@pytest.mark.parametrize("first, second, sags", [(2e-3, 6e-3, (0.05, 0.12)), (6e-3, 2e-3, (0.12, 0.17))])
+def test_worst_click_in_both_orders(tmp_path, first, second, sags):
+    write_click_table(tmp_path, first, second, sags)
+    clicks = [("0to15", 20e-3), ("15to0", 25e-3)]
+    lines = dict(line.split(" = ") for line in benches.system(tmp_path, 200, 0, 10e-3, 5e-3, [("0to15", 5e-3)], 5e-3, 5e-3, clicks=clicks))
+    assert float(lines["click_mv_0to15"]) == pytest.approx(first * 1e3, rel=1e-3)
+    assert float(lines["click_mv_15to0"]) == pytest.approx(second * 1e3, rel=1e-3)
+    assert float(lines["click_mv"]) == pytest.approx(6.0, rel=1e-3)
+    assert float(lines["vsw_droop_mv_15to0"]) == pytest.approx((sags[1] - sags[0]) * 1e3, rel=1e-3)
+    assert float(lines["vsw_droop_mv"]) == pytest.approx(max(sags[0], sags[1] - sags[0]) * 1e3, rel=1e-3)
+    assert float(lines["vsw_drop_top_mv"]) == pytest.approx(50.0, rel=1e-3)
+
+
+def test_click_needs_the_switch_supply(tmp_path):
+    write_click_table(tmp_path, 2e-3, 4e-3, (0.05, 0.1), vsw=False)
+    with pytest.raises(MeasurementError, match="vsw"):
+        benches.system(tmp_path, 200, 0, 10e-3, 5e-3, [("0to15", 5e-3)], 5e-3, 5e-3, clicks=[("0to15", 17.5e-3)])
+
+
+@pytest.mark.parametrize("clicks", ["0to15", "0to15:", ":56m", "0to15:56ms"])
+def test_garbled_clicks_fail(tmp_path, clicks):
+    with pytest.raises(SystemExit):
+        benches.main(["system", str(tmp_path), "--timeline", "5m,15m,5m,20m,30m,36m,42m", "--clicks", clicks])
 
 
 @pytest.mark.parametrize("text, value", [("1k", 1e3), ("200", 200.0), ("100u", 1e-4), ("5m", 5e-3)])
@@ -254,6 +338,7 @@ def test_psrr_of_a_known_ratio(tmp_path):
     lines = dict(line.split(" = ") for line in benches.psrr(tmp_path))
     assert float(lines["psrr_1khz_code0_db"]) == pytest.approx(60.0, abs=0.01)
     assert float(lines["psrr_100hz_code15_db"]) == pytest.approx(80.0, abs=0.01)
+    assert float(lines["psrr_217hz_code0_db"]) == pytest.approx(60.0 - 20 * np.log10(0.217), abs=0.05)
     assert float(lines["psrr_1khz_db"]) == pytest.approx(60.0, abs=0.01)
 
 

@@ -17,6 +17,7 @@ import datasheet  # noqa: E402
 CORNERS = {"typical": 1.0, "slow_cold": 0.66, "fast_hot": 1.6}
 REJECTION_DB = {"typical": 0.0, "slow_cold": -3.0, "fast_hot": 2.0}
 FREQUENCY = np.logspace(1, 5, 401)
+STEP_FIGURES = {"click": (1.5, 2.5, 0.5), "click_raw": (110.0, 60.0, 20.0), "vsw_droop": (100.0, 140.0, 8.0), "tone_move": (76.0, 0.0, 2.0)}
 
 
 def pole_hz(corner, code):
@@ -42,6 +43,13 @@ def write_build(folder, supply_corners=("typical",)):
             ripple = 1e-2 * FREQUENCY / 1e3 * 10 ** (-(REJECTION_DB[corner] + 4 * (code == 15)) / 20)
             write_table(psrr / f"psrr_signal_{code}.txt", {"frequency": FREQUENCY, "v(out)": np.full_like(FREQUENCY, 10.0), "v(src)": np.ones_like(FREQUENCY)})
             write_table(psrr / f"psrr_supply_{code}.txt", {"frequency": FREQUENCY, "v(out)": ripple + 0j, "v(supply)": np.ones_like(FREQUENCY)})
+        # step figures that differ by corner and by step, so a swapped column or row shows
+        system = folder / "spec" / "system" / corner
+        system.mkdir(parents=True)
+        scale = CORNERS[corner]
+        lines = [f"{kind}_mv_{step} = {scale * number:.6g}" for kind, base in STEP_FIGURES.items()
+                 for step, number in zip(("0to15", "15to0", "14to15"), base)]
+        (system / "post.log").write_text("gain_db = 20\n" + "\n".join(lines) + "\n")
     noise = folder / "spec" / "noise" / "typical"
     noise.mkdir(parents=True)
     for code in (0, 15):
@@ -77,6 +85,13 @@ def test_known_build_gives_known_figures(tmp_path):
 
     assert table_rows(text, "100 Hz") == [["100 Hz", "0", "80.0", "77.0", "82.0"], ["100 Hz", "15", "84.0", "81.0", "86.0"]]
     assert table_rows(text, "1000 Hz") == [["1000 Hz", "0", "60.0", "57.0", "62.0"], ["1000 Hz", "15", "64.0", "61.0", "66.0"]]
+    assert table_rows(text, "217 Hz")[0] == ["217 Hz", "0", "73.3", "70.3", "75.3"]
+
+    assert table_rows(text, "Click, code 15 to 0 (mV)") == [["Click, code 15 to 0 (mV)", "2.50", "1.65", "4.00"]]
+    assert table_rows(text, "vsw droop, code 0 to 15 (mV)") == [["vsw droop, code 0 to 15 (mV)", "100.00", "66.00", "160.00"]]
+    assert table_rows(text, "Raw peak, code 14 to 15 (mV)") == [["Raw peak, code 14 to 15 (mV)", "20.00", "13.20", "32.00"]]
+    assert table_rows(text, "Tone move with the tone, code 0 to 15 (mV)")[0][1] == "76.00"
+    assert not table_rows(text, "Tone move with the tone, code 15 to 0 (mV)")
 
     supply = table_rows(text, 15)[1]
     assert supply == ["15", "16.000", "1"]
@@ -127,6 +142,9 @@ def test_supply_from_a_second_build_is_named(tmp_path):
     (lambda spec: (spec / "gain" / "slow_cold" / "gain_3.txt").unlink(), "gain_3.txt: no such table"),
     (lambda spec: (spec / "psrr" / "fast_hot" / "psrr_supply_15.txt").unlink(), "psrr_supply_15.txt: no such table"),
     (lambda spec: (spec / "gain" / "typical" / "supply.txt").write_text(" code vdd_current vdl_current\n 0 1e-6 1e-12\n 1 2e-6 1e-12\n"), "codes must run from 0 to 15"),
+    (lambda spec: (spec / "system" / "slow_cold" / "post.log").unlink(), "post.log: no such file"),
+    (lambda spec: (spec / "system" / "fast_hot" / "post.log").write_text("click_mv_0to15 = 1.5\n"), "no click_mv_15to0 at fast_hot"),
+    (lambda spec: (spec / "system" / "typical" / "post.log").write_text("click_mv_0to15 = 1.5e\n"), "'1.5e', not a number"),
 ])
 def test_missing_or_garbled_input_fails(tmp_path, damage, message):
     build = write_build(tmp_path / "run")

@@ -25,4 +25,16 @@ The DDA is not the path. Copies of that commit's typical run deck were run outsi
 The ripple reaches the RF and RS strings capacitively, through the junctions of the switch PMOS to their n-wells on vdd and through the gates of the switches, which the level shifters drive to vdd. A charge injected into the strings appears at fb as an input, so it rises with frequency and with the string impedance, which is why code 0 (RF of 10.8 Mohm) is the worst.
 
 ## Fix
-None is built yet. A fix must keep the ripple off the strings without a current in the loop, for example by feeding the switch wells and the level shifters' high side from vdd through an RC low-pass, since both draw only leakage between code changes. Any such change must keep the gain rows and the closed-switch budget of the feedback network, and it changes the switch edges, so the step excursion of the system testbench must be read again.
+The feedback switches' PMOS wells and their gate drivers now sit on vsw, a copy of vdd filtered inside the block (circuits/vsw.sp). vsw is an rhigh string of 18 Mohm from vdd and 136 pF of HV NMOS gates and MIM to vss at typical, sized at fast_hot, where rhigh falls to 0.655 of typical and the filter still gives 11.8 Mohm and RC 1.6 ms (20 dB at 1 kHz). Each level shifter keeps its t and tb outputs on vdd for the current DAC and the test mux, and gains a second pair s and sb from two inverters on vsw for the feedback network alone, so a code step draws only the feedback switches' gate charge from vsw. Both paths carry only leakage between code changes, so vsw sits within a fraction of a millivolt of vdd at 27 C and within 23 mV at fast_hot.
+
+| Corner | 1 kHz, code 0 | 1 kHz, code 15 | 100 Hz, code 0 | 100 Hz, code 15 | vsw below vdd |
+|---|---|---|---|---|---|
+| typical | 74.7 dB | 78.2 dB | 75.7 dB | 79.6 dB | 0.17 mV |
+| slow_cold | 74.9 dB | 78.3 dB | 74.8 dB | 79.0 dB | 0.03 mV |
+| fast_hot | 73.9 dB | 77.5 dB | 67.8 dB | 80.5 dB | 22.8 mV |
+
+Run: `signoff sim signoff/astmic.toml psrr --corner CORNER`, one corner at a time, at commit b06e901, with every block a schematic. Every operating point was a DC solution. The rejection at 1 kHz rose by 24 dB at typical and 27 dB at slow_cold, and code 0 is still the worst at each corner. At fast_hot code 0 reads less at 100 Hz than at 1 kHz, because the filter's pole (98 Hz there) passes the ripple at 100 Hz.
+
+With the wells alone put back on vdd (the planted supply fault), the same testbench read 55.0 dB at 1 kHz at typical (patch applied to a copy of the working tree at commit b06e901, whose psrr readout also printed 217 Hz), so either path alone holds the rejection near 55 dB.
+
+The row psrr_1khz now gates at 60 dB at every corner, and vsw_drop holds vsw within 150 mV of vdd at the operating point, which also catches a false DC solution with vsw near vss.
