@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for DR1 to DR10. DR11 to DR19 come from reading the first cut and a revised plan, two of them (DR11 and DR12) from diagnosis runs on copies of the design. DR20 and DR21 are the project's own entries from the same reading. DR22 to DR29 come from reading the signed-off design, with small runs on copies of it where a figure was needed (DR26 and DR28), and from the kit's antenna deck on its layout (DR24). Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
+The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for DR1 to DR10. DR11 to DR19 come from reading the first cut and a revised plan, two of them (DR11 and DR12) from diagnosis runs on copies of the design. DR20 and DR21 are the project's own entries from the same reading. DR22 to DR29 come from reading the signed-off design, with small runs on copies of it where a figure was needed (DR26 and DR28), and from the kit's antenna deck on its layout (DR24). DR35 to DR37 and DR41 to DR44 come from reading the repaired design, with runs on copies of the supply rejection testbench (DR35 to DR37), the drawn blocks' geometry and the kit's decks (DR41 and DR42), and the system testbench's figures (DR43), and DR44 from reading the switch supply's plan by arithmetic. Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
 
 .. list-table::
    :header-rows: 1
@@ -158,5 +158,31 @@ The plan was read against the specification before design work, and concrete cas
      - Stale records.
      - The cards depend on the circuits, the drawn layouts, the model decks, the fit code, the model and the configuration. Each card names the commit that made it, and each record names its own commit and the fit's.
      - ``make chirp``, ``make thd_record`` and ``make noise_record``, rerun from commit a839ad2 with the fits made at the same commit (the compact DDA and the current DAC's antenna protection), which each record names.
+   * - DR35
+     - Slow_cold, code 0. psrr_1khz read 47.8 dB (50.5 dB at typical, 53.9 dB at fast_hot). The ripple reached the Mohm strings through the feedback switches' PMOS wells on vdd and through their gates, which the level shifters drove to vdd.
+     - A stretch row missed by 12 dB, on a supply that carries the radio's bursts.
+     - The switch supply vsw (an rhigh string from vdd and gate capacitors to vss) carries the feedback switches' wells and their gate drivers, and psrr_1khz gates at 60 dB at every corner.
+     - Row ``psrr_1khz`` from testbench ``psrr``, and the planted fault ``wells_on_vdd``, which puts the wells back on vdd and is caught by that row. The design note on the supply rejection gives the runs before and after. The drawn filter's own row is in signoff/vsw.toml.
+   * - DR36
+     - Any corner, a code step from 0 to 15 with the whole level-shifter bank on vsw. Each current-DAC bit carries its slow-edge capacitor, about 4 pC a bit, so a step of 15 bits would drop vsw by about 0.6 V.
+     - Risk for the gain through a code jump.
+     - Each shifter keeps t and tb on vdd for the current DAC, the DDA and the test mux, and gains s and sb from two inverters on vsw for the feedback network alone.
+     - Testbench ``system`` prints vsw's droop on each step with the tone stopped: 81 mV for 0 to 15, 58 mV for 15 to 0 and 5.5 mV for 14 to 15 at typical at commit f6b93a8, and the datasheet gives every corner from the run named there.
+   * - DR37
+     - Slow_cold, level shifters on a resistor-fed supply. The DC solve settled with that supply at 45 mV and the core off, likely a false solution.
+     - A testbench could read a dead core as its operating point.
+     - Only the switch drivers sit on vsw, and every psrr operating point must show vsw within 150 mV of vdd.
+     - Project row ``vsw_drop`` (150 mV, every corner) from testbench ``psrr``. Testbench ``system`` prints vsw's mean drop over the top-code window after power-up (``vsw_drop_top_mv``, 147 mV at typical at commit f6b93a8, while vsw still charges).
+DR41_DR42_PLACEHOLDER
+   * - DR43
+     - System testbench. step_glitch_mv read 76 mV for a step of 0 to 15 against the 10 mV code-step budget, but with a 200 Hz tone present that figure is the tone's move from one code's response to the other's, not a click.
+     - The click was never measured.
+     - The testbench steps the code again from 0 to 15, 15 to 0 and 14 to 15 with the tone stopped, and its readout takes out through a 20 kHz second-order low-pass and reads the peak from the settled level within 0.5 ms. The tone figure is renamed tone_move_mv.
+     - Testbench ``system``, whose click readout has its own tests with known answers. The step from 15 to 0 reads 13.7 mV at typical at commit f6b93a8, over the 10 mV budget, which has no row. The datasheet gives each corner, and the design note on the click gives the cause (the feedback switches' channel charge, removed at code 0's time constant).
+   * - DR44
+     - Plan, fast_hot. A switch supply sized at typical (16 Mohm, 100 pF) keeps only 0.655 of its resistance there, so the attenuation at 1 kHz falls to 15.9 to 17.1 dB, under the 18 dB of the filter's own row.
+     - Blocks the filter's row at fast_hot.
+     - The filter is sized at fast_hot: 18 Mohm and 136 pF at typical, 11.8 Mohm and RC 1.6 ms at fast_hot.
+     - signoff/vsw.toml, testbench ``vsw_filter`` on the drawn filter at every corner.
 
 Budgets recomputed with no fault: power, noise, offset, current-DAC quantisation, leakage at 85 C, settling, level-shifter drive at vdl 1.08 V and vdd 3.6 V, headroom at 3.0 V, and CI time.
