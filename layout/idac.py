@@ -99,7 +99,9 @@ assert len(rows) == 2 * HALF
 unit = pcell("nmosHV", w="0.3u", l="40u", ng=1)
 last = HALF + DUMMY_ROWS
 centre = last * PITCH
-buses = ["vss", "iref"] + [f"d{k}" for k in range(len(COUNTS))] + ["ibias"]
+# Both bias buses sit left of the drains with vss on either side of ibias, so no switched drain runs beside them.
+# ibias on the right would make its unit straps the longest, running beside their neighbours' drain straps.
+buses = ["iref", "vss", "ibias", "shield"] + [f"d{k}" for k in range(len(COUNTS))]
 bus_x = {net: BUS_X + index * BUS_PITCH for index, net in enumerate(buses)}
 for offset in range(-last, last + 1):
     y = centre + offset * PITCH
@@ -128,11 +130,12 @@ place(ptap, TAP_X, 0)
 box("metal1", TAP_X + 0.14, bottom_rail - 0.3, TAP_X + 0.64, 2 * centre + 0.2)
 box("metal1", -2.3, bottom_rail - 0.3, CAP_X + 3.0, bottom_rail + 0.3)
 via("via1", bus_x["vss"], bottom_rail)
+via("via1", bus_x["shield"], bottom_rail)
 
 # buses, up past the last switch
 ceiling = ROW_PITCH * 4 + 25.5
 for net, x in bus_x.items():
-    floor = bottom_rail if net == "vss" else low
+    floor = bottom_rail if net in ("vss", "shield") else low
     box("metal2", x - 0.15, floor - 0.15, x + 0.15, ceiling)
 
 # switches, gate resistors and slow-edge capacitors, one row each
@@ -147,10 +150,17 @@ for k in range(len(COUNTS)):
 
     # switch: drain on ibias, source to its segment's bus, gate contact above
     place(switch, SWITCH_X, y)
-    # The drain strap is on Metal2, so it never meets the Metal1 of an ibias unit row on the grid below.
-    box("metal2", bus_x["ibias"] - 0.15, y + 0.15, SWITCH_X + 0.3, y + 0.45)
-    box("metal1", SWITCH_X - 0.05, y + 0.1, SWITCH_X + 0.23, y + 0.5)
-    via("via1", SWITCH_X + 0.12, y + 0.3)
+
+    # The drain strap runs on Metal4 below the switch, clear of the source strap on Metal3 that crosses the same buses.
+    strap_y = y - 0.9
+    box("metal4", bus_x["ibias"] - 0.2, strap_y - 0.15, SWITCH_X + 0.3, strap_y + 0.15)
+    for x in (bus_x["ibias"], SWITCH_X + 0.1):
+        box("metal3", x - 0.2, strap_y - 0.2, x + 0.2, strap_y + 0.2)
+        via("via2", x, strap_y)
+        via("via3", x, strap_y)
+    box("metal2", SWITCH_X - 0.1, strap_y - 0.2, SWITCH_X + 0.3, strap_y + 0.2)
+    via("via1", SWITCH_X + 0.1, strap_y)
+    box("metal1", SWITCH_X - 0.05, strap_y - 0.2, SWITCH_X + 0.25, y + 0.5)
     box("metal1", SWITCH_X + 0.95, y + 0.1, SWITCH_X + 1.6, y + 0.5)
     box("metal2", SWITCH_X + 1.15, y + 0.1, SWITCH_X + 1.6, y + 0.5)
     via("via1", SWITCH_X + 1.38, y + 0.3)
