@@ -43,7 +43,11 @@ doc/layout_%.png: build/layout/%.gds layout/render.py
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=doc/layout_%.png)
 
-pytest:
+# the extracted current DAC, whose resistors a test compares with the schematic
+build/extracted/idac.spice: build/layout/idac.gds circuits/idac.sp signoff/idac.toml
+	signoff extract signoff/idac.toml idac
+
+pytest: build/extracted/idac.spice
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run whole; sign-off exits 1 on SIGNOFF FAIL, and the open items are printed either way
