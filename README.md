@@ -62,7 +62,9 @@ The drawn blocks pass their own configurations alone (each SIGNOFF PASS):
 | Block | Area | Wiring capacitance | Row on the extracted block | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | DDA (doc/layout_dda.png) | 42,888 um2 (348.5 x 123.0 um) | 2,143 fF | stability, dda_loop at codes 15 and 0 | 87.1 deg | 89.5 deg | 84.3 deg |
-| Current DAC (doc/layout_idac.png) | 23,759 um2 (163.7 x 145.2 um) | 2,316 fF | test_bias_ratio, idac_ratio into the DDA master diode | 1.12% | 1.17% | 1.30% |
+| Current DAC (doc/layout_idac.png) | 23,759 um2 (163.7 x 145.2 um) | 2,350 fF | test_bias_ratio, idac_ratio into the DDA master diode | 1.12% | 1.17% | 1.30% |
+
+The current DAC's row is from `signoff run -j 2 signoff/idac.toml` on commit 0962612 (the bus order with vss beside both bias nets), which ended in SIGNOFF PASS. The other figures are from the run below.
 
 Run: `.ci/run` (`make test`) on a clean clone of commit b18edf9 ("Model records and crossings run again on the compact DDA and the off-NMOS antenna protection"), with shared/ beside it and an empty HOME, 2026-12-23. It took 16 min 54 s on 8 cores, and its slowest testbench was system at slow_cold (380 s); the model testbench took about 150 s a corner. Every operating point was a true DC solution (no transient-fallback note), the four planted faults were caught, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml and signoff/idac.toml. "not run" means that the row runs at one corner only, or once for the logic, the flow and the antenna deck. The crossings of the operating ranges are recorded in doc/crossings.md, and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md.
 
@@ -97,14 +99,14 @@ In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, and 
 | scripts/ | Netlist writer, the logic, flow and antenna testbench scripts, and the datasheet generator |
 | signoff/ | Sign-off configurations (astmic of kind models, dda and idac of kind analog), the locked limits and the pending list |
 | crossings/ | The configuration of the crossings run, outside CI |
-| tests/ | Tests of the measurements and the netlist script; tests/faults holds the planted faults |
+| tests/ | Tests of the measurements, the netlist script and the extracted current DAC's resistors; tests/faults holds the planted faults |
 | doc/ | Datasheet and its plots, design review table, design notes, the crossings record, the model's records and the layout pictures |
 
 ## Use
 
 `make demo` runs the analog core at the typical corner, with the code applied at the level-shifter inputs, and prints for each of the 16 codes the gain at 20 Hz and at 1 kHz (above the -3 dB frequency of the low codes) and the analog supply current from the operating point. It takes under a minute.
 
-`make test` is the test command. It builds the sequencer netlist and the two layouts, runs the Python tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL. `.ci/run` installs what it needs and calls it.
+`make test` is the test command. It builds the sequencer netlist and the two layouts, extracts the current DAC for its test, runs the Python tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL. `.ci/run` installs what it needs and calls it.
 
 `make sim BENCH=gain CORNER=slow_cold` runs one testbench at one corner. `make logic` runs the sequencer testbench and the reset test, and `make flow` the OpenROAD flow of the sequencer under build/flow. `make layout` writes the GDS of the drawn blocks into build/layout and redraws their pictures in doc/. `make crossings` runs each block's shortest testbench at the crossings of the operating ranges.
 

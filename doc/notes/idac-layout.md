@@ -44,9 +44,47 @@ Segments 0 and 1 consist of their triple alone, and segment 3 of its triple and 
 | 13 | 25 | -101 to 101 |
 | 14 | 29 | -102 to 102 |
 
+## Bus channel
+
+The channel holds 19 vertical Metal2 buses at a pitch of 0.7 um from x = 41.6 um, in this order from the array outwards:
+
+| Track | Net |
+|---|---|
+| 1 | iref |
+| 2 | vss |
+| 3 | ibias |
+| 4 | vss |
+| 5 to 19 | d0 to d14 |
+
+The bias nets run beside vss only. iref takes the outer track, and ibias sits between two vss tracks ahead of the switched drains. Both vss tracks reach the bottom rail through their own Via1. ibias is kept near the array because a unit's Metal1 strap runs beside the straps of its neighbouring rows, 0.34 um apart, for the length of the shorter one. On the far track the base units' straps are the longest in the array, and they ran beside d14's straps for 112 um in all.
+
+The coupling from each bias net was read from `signoff extract signoff/idac.toml idac` (build/extracted/idac.spice), summing every capacitor between the two nets. The old order (vss, iref, d0 to d14, ibias) was extracted on commit a26738b, whose layout is that of e0cb11a, and the present one on commit 0962612:
+
+| Net | iref, old order (fF) | iref, present (fF) | ibias, old order (fF) | ibias, present (fF) |
+|---|---|---|---|---|
+| d0 | 15.57 | 0.13 | 0.47 | 0.57 |
+| d1 | 0.14 | 0.13 | 0.47 | 0.55 |
+| d2 | 0.55 | 0.42 | 0.46 | 0.56 |
+| d3 | 0.18 | 0.20 | 1.91 | 1.38 |
+| d4 | 0.21 | 0.23 | 0.53 | 0.61 |
+| d5 | 0.21 | 0.23 | 1.73 | 1.14 |
+| d6 | 0.27 | 0.30 | 0.48 | 0.66 |
+| d7 | 0.30 | 0.34 | 1.31 | 0.94 |
+| d8 | 0.56 | 0.54 | 1.31 | 1.02 |
+| d9 | 1.02 | 0.87 | 6.74 | 2.67 |
+| d10 | 2.87 | 2.11 | 2.49 | 1.49 |
+| d11 | 0.59 | 0.67 | 2.91 | 1.53 |
+| d12 | 0.69 | 0.79 | 0.92 | 1.07 |
+| d13 | 1.22 | 1.19 | 6.56 | 2.58 |
+| d14 | 1.78 | 1.60 | 27.55 | 4.55 |
+| d0 to d14 | 26.16 | 9.74 | 55.82 | 21.32 |
+| vss | 518.1 | 516.4 | 15.4 | 44.7 |
+
+iref to ibias is 0.53 fF in the old order and 0.78 fF now. What remains from a bias net to a drain is the short stretch where neighbouring unit straps run side by side before the bias strap ends, and the drain straps crossing under the bias buses. It is largest for the segments whose rows most often border reference or base rows (d10 borders the reference rows 12 times, d14 the base rows 9 times). A trial on an uncommitted copy of the script, with iref and vss exchanged and a vss track between d14 and ibias but ibias still on the far track, read iref to d0 0.15 fF and ibias to d14 12.1 fF, which is why ibias was moved.
+
 ## Switches, resistors and capacitors
 
-The 15 switches stand in a column right of the bus channel, each with its drain on the ibias bus through a Metal2 strap and its source on its segment's bus through Metal3. The drain strap is on Metal2 because the switch rows are not on the unit grid, and a Metal1 strap would fall beside a base unit's Metal1 on the ibias bus wherever the rows are dealt that way. Above each switch's gate contact an off HV NMOS lies on its side with its drain on the gate, as the gate's antenna protection, because the gate otherwise reaches its capacitor's TopMetal1 plate only through the gate resistor (antenna design note). A second substrate tie runs beside them, and its Metal1 carries vss to every protection device. Each gate resistor (rhigh, 0.5 um, l 98 um, 9 bends) lies on its side to the right, and the 1 pF capacitors sit in a 3 x 5 grid over the resistors. Each capacitor's top plate reaches its switch gate through a TopVia1 on a Metal5 island left of its bottom plate and a Metal4 line below the grid. The bottom plates are joined on Metal5 and return to vss through a via stack at the bottom edge.
+The 15 switches stand in a column right of the bus channel, each with its source on its segment's bus through a Metal3 strap at the switch's height and its drain on the ibias bus through a Metal4 strap 0.9 um lower. The two straps cross the same drain buses, so they are kept on different layers and heights. The via stacks of the drain strap stand on the ibias bus and beside the switch, clear of the unit rows' Metal1 and Via1, because the switch rows are not on the unit grid. Above each switch's gate contact an off HV NMOS lies on its side with its drain on the gate, as the gate's antenna protection, because the gate otherwise reaches its capacitor's TopMetal1 plate only through the gate resistor (antenna design note). A second substrate tie runs beside them, and its Metal1 carries vss to every protection device. Each gate resistor (rhigh, 0.5 um, l 98 um, 9 bends) lies on its side to the right, and the 1 pF capacitors sit in a 3 x 5 grid over the resistors. Each capacitor's top plate reaches its switch gate through a TopVia1 on a Metal5 island left of its bottom plate and a Metal4 line below the grid. The bottom plates are joined on Metal5 and return to vss through a via stack at the bottom edge.
 
 ## Ports
 
@@ -60,7 +98,7 @@ The 15 switches stand in a column right of the bus channel, each with its drain 
 
 ## Results
 
-From `signoff run -j 3 signoff/idac.toml` on commit e0cb11a, which ended in SIGNOFF PASS, and `signoff sim signoff/astmic.toml antenna` on the same commit:
+From `signoff run -j 2 signoff/idac.toml` on commit 0962612, which ended in SIGNOFF PASS, and the antenna testbench's deck run on idac alone on the same commit (`run_deck` of scripts/antenna_bench.py, the kit's deck flat on one thread):
 
 | Item | Value |
 |---|---|
@@ -68,8 +106,10 @@ From `signoff run -j 3 signoff/idac.toml` on commit e0cb11a, which ended in SIGN
 | DRC | no errors (density rules not run) |
 | Antenna rules (the kit's deck, flat) | no errors |
 | LVS | match |
-| Extracted netlist | 239 sg13_hv_nmos (209 units and dummies, 15 switches, 15 antenna protection devices), 15 rhigh, 15 cap_cmim, 456 wiring capacitors, idac.wiring_fF 2,316 |
+| Extracted netlist | 239 sg13_hv_nmos (209 units and dummies, 15 switches, 15 antenna protection devices), 15 rhigh, 15 cap_cmim, 490 wiring capacitors, idac.wiring_fF 2,350 |
 | ratio_error_pct, extracted | 1.117% typical (code 5), 1.169% slow_cold (code 2), 1.301% fast_hot (code 5) |
+
+The old bus order (commit e0cb11a, `signoff run -j 3 signoff/idac.toml`) read the same area and ratio errors at the same codes, with idac.wiring_fF 2,316 and 456 wiring capacitors. The extra 34 fF are the second vss track and the Metal4 drain straps.
 
 On commit ff3e47d, whose layout had a dantenna on each gate, the dac testbench of the models configuration (`signoff sim signoff/astmic.toml dac --corner typical`), with the extracted DAC and the clocked counter, read test_bias_ratio 1.165%.
 
@@ -79,4 +119,4 @@ The testbench benches/idac_ratio.sp sweeps the code in one DC sweep, so every co
 
 The whole-circuit testbenches simulate each unit as its own device once the extracted netlist replaces the schematic, which was 224 MOS against 33 in the schematic (83 in the series-stack schematic before it) when the times below were taken, and is 239 against 48 with the antenna protection devices. With the extracted DAC in place of the schematic, the gain testbench at typical read the same gains (19.983 dB to 19.998 dB) and took 139 s against 103 s, and the dac testbench read 1.170% in both cases and took 139 s against 95 s to 119 s. Each pair ran on the shared machine under changing load, so the times are rough.
 
-The extracted netlist holds 15 nets that belong to no device terminal, one beside each gate resistor (net_61_95_*, about 71 fF to vss and at most 0.13 fF to a gate node), which sign-off ties to ground through 1e15 ohm. The resistors' own terminals, body on vss included, are as in the schematic. Where those shapes come from in the drawing was not traced; their coupling moves the gate edges by a negligible amount.
+The extracted netlist holds 15 nets that belong to no device terminal (net_61_95_*, 70.6 to 71.3 fF to vss and at most 1.23 fF to a gate node), which sign-off ties to ground through 1e15 ohm. Each is the body of a gate resistor as Magic reads it, not a shape of the drawing (the note on the current DAC resistor bodies). The project's tests compare the extracted resistors' terminals and sizes with the schematic.

@@ -8,3 +8,5 @@ Each switch's drain reached the ibias bus on Metal1 with its own Via1 on the bus
 
 ## Fix
 The drain strap now runs on Metal2 from the ibias bus to a Via1 on the switch's drain, so it meets no unit row's Metal1 or Via1 wherever the base rows fall. DRC then passed, LVS matched, and idac_ratio read 1.117%, 1.169% and 1.302% at typical, slow_cold and fast_hot (1.117%, 1.169% and 1.301% before).
+
+Since the ibias bus moved next to the array (the current DAC layout note, Bus channel), the drain strap crosses the drain buses on Metal4 below the switch and reaches both ends through via stacks, which keep the same clearance from the unit rows.
