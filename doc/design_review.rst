@@ -173,7 +173,16 @@ The plan was read against the specification before design work, and concrete cas
      - A testbench could read a dead core as its operating point.
      - Only the switch drivers sit on vsw, and every psrr operating point must show vsw within 150 mV of vdd.
      - Project row ``vsw_drop`` (150 mV, every corner) from testbench ``psrr``. Testbench ``system`` prints vsw's mean drop over the top-code window after power-up (``vsw_drop_top_mv``, 147 mV at typical at commit f6b93a8, while vsw still charges).
-DR41_DR42_PLACEHOLDER
+   * - DR41
+     - Drawn current DAC. The bus order put iref, the gate of all 209 units, beside the switched drain d0 for about 137 um (15.6 fF) and ibias beside d14 (27.6 fF).
+     - A code step kicks iref and every unit with it, hidden only by the slow gate edges.
+     - The buses run iref, vss, ibias, vss, then d0 to d14, with iref on the outer track and ibias between two vss tracks, and ibias reaches the switch drains on Metal4 under each switch. Extracted, iref to d0 is now 0.13 fF (largest to any drain 2.11 fF, to d10) and ibias to d14 4.55 fF.
+     - signoff/idac.toml (DRC, LVS, test_bias_ratio at the three corners, SIGNOFF PASS at commit 0962612), with the coupling table in the current DAC layout note; the click of the system testbench in the CI run named in the README.
+   * - DR42
+     - Extracted current DAC. 15 nets with no device terminal, about 71 fF to vss each, sit on each rhigh PCell's body.
+     - An extraction that holds conductors the drawing doesn't have.
+     - They are the extraction's own reading. Magic reads the resistor body (PolyRes under EXTBlock, SalBlock, pSD and nSD) as xres and gives it a node of its own, while the kit's rhigh model already carries that capacitance at the resistor's ends. The drawing is unchanged, and signoff/pending holds a row whose reason starts with 'tool:'.
+     - tests/test_idac_extraction.py: every rhigh of the extraction has the schematic's ends, body tie, w, l and b, and the nets with no terminal number exactly as many as the resistors. The note on the current DAC resistor bodies gives the trace.
    * - DR43
      - System testbench. step_glitch_mv read 76 mV for a step of 0 to 15 against the 10 mV code-step budget, but with a 200 Hz tone present that figure is the tone's move from one code's response to the other's, not a click.
      - The click was never measured.
