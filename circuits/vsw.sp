@@ -1,12 +1,12 @@
 * vsw
 .subckt vsw vdd vss vsw
 
-* Sized at fast_hot, where rhigh falls to 0.655 of typical: 11.8 Mohm and 138 pF give RC 1.6 ms
-* (pole 98 Hz, 20 dB at 1 kHz), 47 mV of drop for 4 nA of leakage and 110 mV of droop for the
-* 15 pC that a code step of 15 to 0 draws. Typical is 18 Mohm and 136 pF.
+* Sized at fast_hot, where rhigh falls to 0.655 of typical: 12.2 Mohm and 135 pF give RC 1.65 ms
+* (pole 96 Hz, 20 dB at 1 kHz), 49 mV of drop for 4 nA of leakage and 111 mV of droop for the
+* 15 pC that a code step of 15 to 0 draws. Typical is 18.7 Mohm and 136 pF.
 
 * rhigh string from vdd
-XR1 vdd r1 vss rhigh w=0.5u l=96u ; 298 kohm a unit, 60 in series
+XR1 vdd r1 vss rhigh w=0.5u l=96u ; 311 kohm a unit, 60 in series
 XR2 r1 r2 vss rhigh w=0.5u l=96u ; copy
 XR3 r2 r3 vss rhigh w=0.5u l=96u ; copy
 XR4 r3 r4 vss rhigh w=0.5u l=96u ; copy
@@ -69,35 +69,25 @@ XR60 r59 vsw vss rhigh w=0.5u l=96u ; copy
 
 * gate capacitors to vss
 * Held in strong inversion by vsw, so each gives its full 4.4 fF/um2 of oxide.
-XC1 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; 4.4 pF, 24 make 107 pF
-XC2 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC3 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC4 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC5 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC6 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC7 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC8 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC9 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC10 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC11 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC12 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC13 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC14 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC15 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC16 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC17 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC18 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC19 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC20 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC21 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC22 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC23 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
-XC24 vss vsw vss vss sg13_hv_nmos w=100u l=10u ng=10 ; copy
+XC1 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; 7.5 pF, 12 make 90 pF
+XC2 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
+XC3 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
+XC4 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
+XC5 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
+XC6 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
+XC7 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
+XC8 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
+XC9 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
+XC10 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
+XC11 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
+XC12 vss vsw vss vss sg13_hv_nmos w=170u l=10u ng=10 ; copy
 
-* mim above the gates
-XCM1 vsw vss cap_cmim w=70u l=70u ; 7.4 pF, under the 5625 um2 limit of one mim
-XCM2 vsw vss cap_cmim w=70u l=70u ; 7.4 pF
-XCM3 vsw vss cap_cmim w=70u l=70u ; 7.4 pF
-XCM4 vsw vss cap_cmim w=70u l=70u ; 7.4 pF
+* mim above the gates and the string
+XCM1 vsw vss cap_cmim w=68.5u l=74.5u ; 7.7 pF, under the 5625 um2 limit of one mim
+XCM2 vsw vss cap_cmim w=68.5u l=74.5u ; copy
+XCM3 vsw vss cap_cmim w=68.5u l=74.5u ; copy
+XCM4 vsw vss cap_cmim w=68.5u l=74.5u ; copy
+XCM5 vsw vss cap_cmim w=68.5u l=74.5u ; copy
+XCM6 vsw vss cap_cmim w=68.5u l=74.5u ; copy
 
 .ends vsw
