@@ -25,7 +25,7 @@ foreach code 0 15
   alterparam code = $code
   reset
 
-  * a false operating point with vsw near vss would make the ac run meaningless
+  * drop at the operating point, then the ripple
   op
   let drop_mv = 1000 * (v(supply) - v(vsw))
   echo code $code: vsw $&drop_mv mV under vdd
@@ -41,9 +41,9 @@ foreach code 0 15
   end
 end
 
-* The row then fails, since the ac figure around such a point means nothing.
+* More than 150 mV of drop is a false operating point or a leak, and the ac figure around it means nothing, so the row is failed.
 if vsw_drop_mv > 150
-  echo vsw_filter: vsw sits $&vsw_drop_mv mV under vdd, not a true operating point
+  echo vsw_filter: vsw sits $&vsw_drop_mv mV under vdd and the limit is 150 mV
   let attenuation_db = 0
 end
 print attenuation_db
