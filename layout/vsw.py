@@ -12,6 +12,7 @@ import sg13g2_pycell_lib
 FINGER = 17.0
 PAIR = 2 * FINGER + 3.88
 RAILS = (1.2, 2 * FINGER + 3.51)
+BAR = FINGER + 2.33
 DEVICE = 104.1
 COLUMNS = (0.0, 105.0)
 PAIRS = (4, 2)
@@ -33,8 +34,8 @@ top = layout.create_cell("vsw")
 
 LAYERS = {name: layout.layer(number, datatype) for name, (number, datatype) in {
     "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0), "extblock": (111, 0), "thickgateox": (44, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
+    "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
     "metal2_pin": (10, 2), "metal2_text": (10, 25)}.items()}
 
 
@@ -85,7 +86,7 @@ for pair in range(max(PAIRS) + 1):
 
     right = right_edge(pair)
     lower, upper = base + 1.9, base + FINGER + 2.76
-    bar = base + FINGER + 2.33
+    bar = base + BAR
     rails = [base + rail for rail in RAILS]
     for x in (column for column, count in zip(COLUMNS, PAIRS) if pair < count):
         place(gate, x, lower)
@@ -112,7 +113,7 @@ for pair in range(max(PAIRS) + 1):
 
 # buses down to the pins, where device vss and the tie strap meet
 height = max(PAIRS) * PAIR + 0.78
-for net, x in BUS_X.items():
+for x in BUS_X.values():
     box("metal2", x - 0.25, -2.5, x + 0.25, height - 0.2)
 box("metal2", BUS_X["tie"] - 0.25, -2.5, BUS_X["vss"] + 0.25, -2.0)
 label("vss", (BUS_X["tie"] + BUS_X["vss"]) / 2, -2.25)
@@ -128,16 +129,16 @@ for index in range(UNITS):
         box("metal1", x, y + 0.02, x + 0.26, y + UNIT_PITCH + 0.48)
 
 # The units abut, and their heads' implants are narrower than their bodies', so one block covers them
-# all to avoid notches of 20 nm between the heads (pSD.b, EXTB.b).
+# all to avoid notches of 40 nm between the heads (pSD.b, EXTB.b).
 for name in ("nsd", "psd", "extblock"):
     box(name, STRING_X - 0.61, STRING_Y - 0.2, STRING_X + UNIT_LENGTH + 0.61, STRING_Y + (UNITS - 1) * UNIT_PITCH + 0.7)
 
 # string ends: vsw down to the short column's upper gate line, vdd up to the top edge
 head = STRING_X - 0.28
 top_pair = PAIRS[1] - 1
-box("metal2", head - 0.25, top_pair * PAIR + FINGER + 2.08, head + 0.25, STRING_Y + 0.5)
+box("metal2", head - 0.25, top_pair * PAIR + BAR - 0.25, head + 0.25, STRING_Y + 0.5)
 via("via1", head, STRING_Y + 0.25)
-via("via1", head, top_pair * PAIR + FINGER + 2.33)
+via("via1", head, top_pair * PAIR + BAR)
 last = STRING_Y + (UNITS - 1) * UNIT_PITCH
 box("metal2", head - 0.25, last, head + 0.25, height - 0.2)
 via("via1", head, last + 0.25)
@@ -158,12 +159,11 @@ for left, right in zip(MIM_X, MIM_X[1:]):
 for x, pair in ((30.0, 0), (120.0, 0), (170.0, 0), (30.0, 2), (90.0, 2)):
     stack(x, pair * PAIR + RAILS[1])
 
-# top plates joined across the gaps; islands left of the bottom plates carry them down to the gate lines
+# top plates joined across the gaps and dropped through islands in them onto the gate lines
 for x in MIM_X:
     box("topmetal1", x + 40.0, MIM_Y[0] + MIM_L - 1.0, x + 43.0, MIM_Y[1] + 1.0)
-islands = [(MIM_X[1] - 1.65, PAIR + FINGER + 2.33), (MIM_X[1] - 1.65, 2 * PAIR + FINGER + 2.33),
-           (MIM_X[2] - 1.65, PAIR + FINGER + 2.33)]
-for x, y in islands:
+for x, pair in ((MIM_X[1] - 1.65, 1), (MIM_X[1] - 1.65, 2), (MIM_X[2] - 1.65, 1)):
+    y = pair * PAIR + BAR
     stack(x, y, island=True)
     via("topvia1", x, y, 0.42)
     box("topmetal1", x - 3.0, y - 1.0, x + 3.0, y + 1.0)
