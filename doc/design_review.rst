@@ -191,7 +191,7 @@ The plan was read against the specification before design work, and concrete cas
    * - DR44
      - Plan, fast_hot. A switch supply sized at typical (16 Mohm, 100 pF) keeps only 0.655 of its resistance there, so the attenuation at 1 kHz falls to 15.9 to 17.1 dB, under the 18 dB of the filter's own row.
      - Blocks the filter's row at fast_hot.
-     - The filter is sized at fast_hot: 18 Mohm and 136 pF at typical, 11.8 Mohm and RC 1.6 ms at fast_hot.
+     - The filter is sized at fast_hot: 18.7 Mohm and 136 pF at typical, 12.2 Mohm and RC 1.65 ms at fast_hot.
      - signoff/vsw.toml, testbench ``vsw_filter`` on the drawn filter at every corner.
 
 Budgets recomputed with no fault: power, noise, offset, current-DAC quantisation, leakage at 85 C, settling, level-shifter drive at vdl 1.08 V and vdd 3.6 V, headroom at 3.0 V, and CI time.

@@ -25,7 +25,7 @@ The DDA is not the path. Copies of that commit's typical run deck were run outsi
 The ripple reaches the RF and RS strings capacitively, through the junctions of the switch PMOS to their n-wells on vdd and through the gates of the switches, which the level shifters drive to vdd. A charge injected into the strings appears at fb as an input, so it rises with frequency and with the string impedance, which is why code 0 (RF of 10.8 Mohm) is the worst.
 
 ## Fix
-The feedback switches' PMOS wells and their gate drivers now sit on vsw, a copy of vdd filtered inside the block (circuits/vsw.sp). vsw is an rhigh string of 18 Mohm from vdd and 136 pF of HV NMOS gates and MIM to vss at typical, sized at fast_hot, where rhigh falls to 0.655 of typical and the filter still gives 11.8 Mohm and RC 1.6 ms (20 dB at 1 kHz). Each level shifter keeps its t and tb outputs on vdd for the current DAC and the test mux, and gains a second pair s and sb from two inverters on vsw for the feedback network alone, so a code step draws only the feedback switches' gate charge from vsw. Both paths carry only leakage between code changes, so vsw sits within a fraction of a millivolt of vdd at 27 C and within 23 mV at fast_hot.
+The feedback switches' PMOS wells and their gate drivers now sit on vsw, a copy of vdd filtered inside the block (circuits/vsw.sp). vsw is an rhigh string of 18.7 Mohm from vdd and 136 pF of HV NMOS gates and MIM to vss at typical, sized at fast_hot, where rhigh falls to 0.655 of typical and the filter still gives 12.2 Mohm and RC 1.65 ms (20 dB at 1 kHz). Each level shifter keeps its t and tb outputs on vdd for the current DAC and the test mux, and gains a second pair s and sb from two inverters on vsw for the feedback network alone, so a code step draws only the feedback switches' gate charge from vsw. Both paths carry only leakage between code changes, so vsw sits within a fraction of a millivolt of vdd at 27 C and within 23 mV at fast_hot.
 
 | Corner | 1 kHz, code 0 | 1 kHz, code 15 | 100 Hz, code 0 | 100 Hz, code 15 | vsw below vdd |
 |---|---|---|---|---|---|
