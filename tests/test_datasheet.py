@@ -189,4 +189,4 @@ def test_every_row_of_the_project_has_a_source():
     sources = {row.name: row.source for row in sheet.rows}
     assert sources["antenna_errors"] == "drawn layouts"
     assert sources["gain_20hz_min"] == datasheet.CORE
-    assert sheet.extracted == ["dda", "idac"]
+    assert sheet.extracted == ["dda", "idac", "vsw"]
