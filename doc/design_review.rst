@@ -162,17 +162,17 @@ The plan was read against the specification before design work, and concrete cas
      - Slow_cold, code 0. psrr_1khz read 47.8 dB (50.5 dB at typical, 53.9 dB at fast_hot). The ripple reached the Mohm strings through the feedback switches' PMOS wells on vdd and through their gates, which the level shifters drove to vdd.
      - A stretch row missed by 12 dB, on a supply that carries the radio's bursts.
      - The switch supply vsw (an rhigh string from vdd and gate capacitors to vss) carries the feedback switches' wells and their gate drivers, and psrr_1khz gates at 60 dB at every corner.
-     - Row ``psrr_1khz`` from testbench ``psrr``, and the planted fault ``wells_on_vdd``, which puts the wells back on vdd and is caught by that row. The design note on the supply rejection gives the runs before and after. The drawn filter's own row is in signoff/vsw.toml.
+     - Row ``psrr_1khz`` from testbench ``psrr``: 74.9 dB, 75.2 dB and 74.0 dB at typical, slow_cold and fast_hot in the clean-clone CI run named in the README, with the switch supply extracted. The planted fault ``wells_on_vdd`` puts the wells back on vdd and is caught by that row. The design note on the supply rejection gives the runs before and after. The drawn filter's own row is in signoff/vsw.toml.
    * - DR36
      - Any corner, a code step from 0 to 15 with the whole level-shifter bank on vsw. Each current-DAC bit carries its slow-edge capacitor, about 4 pC a bit, so a step of 15 bits would drop vsw by about 0.6 V.
      - Risk for the gain through a code jump.
-     - Each shifter keeps t and tb on vdd for the current DAC, the DDA and the test mux, and gains s and sb from two inverters on vsw for the feedback network alone.
+     - Each shifter keeps t and tb on vdd for the current DAC and the test mux, and gains s and sb from two inverters on vsw for the feedback network alone.
      - Testbench ``system`` prints vsw's droop on each step with the tone stopped: 81 mV for 0 to 15, 58 mV for 15 to 0 and 5.5 mV for 14 to 15 at typical at commit f6b93a8, and the datasheet gives every corner from the run named there.
    * - DR37
      - Slow_cold, level shifters on a resistor-fed supply. The DC solve settled with that supply at 45 mV and the core off, likely a false solution.
      - A testbench could read a dead core as its operating point.
      - Only the switch drivers sit on vsw, and every psrr operating point must show vsw within 150 mV of vdd.
-     - Project row ``vsw_drop`` (150 mV, every corner) from testbench ``psrr``. Testbench ``system`` prints vsw's mean drop over the top-code window after power-up (``vsw_drop_top_mv``, 147 mV at typical at commit f6b93a8, while vsw still charges).
+     - Project row ``vsw_drop`` (150 mV, every corner) from testbench ``psrr``: 0.12 mV, 0 mV and 22.7 mV in the clean-clone CI run named in the README. Testbench ``system`` prints vsw's mean drop over the top-code window after power-up (``vsw_drop_top_mv``, 147 mV at typical at commit f6b93a8, while vsw still charges).
    * - DR41
      - Drawn current DAC. The bus order put iref, the gate of all 209 units, beside the switched drain d0 for about 137 um (15.6 fF) and ibias beside d14 (27.6 fF).
      - A code step kicks iref and every unit with it, hidden only by the slow gate edges.

@@ -239,6 +239,7 @@ def supply_rejection(folder):
     return {code: rejection(folder, code) for code in (0, TOP)}
 
 
+CLICK_BUDGET_MV = 10.0
 STEPS = (("0to15", "code 0 to 15"), ("15to0", "code 15 to 0"), ("14to15", "code 14 to 15"))
 
 
@@ -531,6 +532,11 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
     lines += table(["Figure", *sheet.corners], [[words, *(f"{step_figure(steps[corner], key, corner):.2f}" for corner in sheet.corners)]
                                                  for key, words in step_rows])
     lines += ["", f"Run: {run}.", ""]
+    for name, words in STEPS:
+        over = [corner for corner in sheet.corners if step_figure(steps[corner], f"click_mv_{name}", corner) > CLICK_BUDGET_MV]
+        if over:
+            lines += [f"The click of a step from {words} exceeds the {CLICK_BUDGET_MV:g} mV budget at {_and(over)}. "
+                      "The design note on the code-step click gives its cause.", ""]
 
     # plots
     plot_gain(gain_responses(corner_folder(build, "gain", sheet.typical)), folder / f"{stem}_gain.png")

@@ -92,6 +92,8 @@ def test_known_build_gives_known_figures(tmp_path):
     assert table_rows(text, "Raw peak, code 14 to 15 (mV)") == [["Raw peak, code 14 to 15 (mV)", "20.00", "13.20", "32.00"]]
     assert table_rows(text, "Tone move with the tone, code 0 to 15 (mV)")[0][1] == "76.00"
     assert not table_rows(text, "Tone move with the tone, code 15 to 0 (mV)")
+    # the case's 15 to 0 click is 2.5 mV at typical, 1.65 at slow_cold and 4.0 at fast_hot, all inside 10 mV
+    assert "exceeds the 10 mV budget" not in text
 
     supply = table_rows(text, 15)[1]
     assert supply == ["15", "16.000", "1"]
@@ -99,6 +101,16 @@ def test_known_build_gives_known_figures(tmp_path):
     assert "No supply table was found at slow_cold and fast_hot" in text
     assert "chirp.png" in missing
     assert {path.name for path in output.parent.glob("*.png")} == {"datasheet_gain.png", "datasheet_noise.png", "datasheet_psrr.png", "datasheet_supply.png"}
+
+
+def test_click_over_its_budget_is_named(tmp_path):
+    build = write_build(tmp_path / "run")
+    log = build / "spec" / "system" / "fast_hot" / "post.log"
+    log.write_text(log.read_text().replace("click_mv_15to0 = 4", "click_mv_15to0 = 14"))
+    datasheet.write_sheet(build, "test run 1", CONFIG, tmp_path / "datasheet.md")
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "The click of a step from code 15 to 0 exceeds the 10 mV budget at fast_hot." in text
+    assert "code 0 to 15 exceeds" not in text
 
 
 @pytest.mark.parametrize("values", [[(20.2, "sample"), (19.8, "sample")], [(19.8, "sample"), (20.2, "sample")]])

@@ -35,6 +35,8 @@ The feedback switches' PMOS wells and their gate drivers now sit on vsw, a copy 
 
 Run: `signoff sim signoff/astmic.toml psrr --corner CORNER`, one corner at a time, at commit b06e901, with every block a schematic. Every operating point was a DC solution. The rejection at 1 kHz rose by 24 dB at typical and 27 dB at slow_cold, and code 0 is still the worst at each corner. At fast_hot code 0 reads less at 100 Hz than at 1 kHz, because the filter's pole (98 Hz there) passes the ripple at 100 Hz.
 
+In the clean-clone CI run of commit 3757216, with the switch supply and the current DAC extracted from their layouts, psrr_1khz read 74.9 dB, 75.2 dB and 74.0 dB at typical, slow_cold and fast_hot, and vsw sat 0.12 mV, 0 mV and 22.7 mV under vdd. The datasheet gives 100 Hz, 217 Hz and 1 kHz at each corner from that run.
+
 With the wells alone put back on vdd (the planted supply fault), the same testbench read 55.0 dB at 1 kHz at typical (patch applied to a copy of the working tree at commit b06e901, whose psrr readout also printed 217 Hz), so either path alone holds the rejection near 55 dB.
 
 The row psrr_1khz now gates at 60 dB at every corner, and vsw_drop holds vsw within 150 mV of vdd at the operating point, which also catches a false DC solution with vsw near vss.
