@@ -62,9 +62,9 @@ def psrr(folder, codes=(0, TOP), **_):
     lines, worst = [], []
     for code in codes:
         frequency, rejection_db = rejection(folder, code)
-        for point, name in PSRR_POINTS:
-            lines.append(figure(f"psrr_{name}_code{code}_db", loop.at_frequency(frequency, rejection_db, point)))
-        worst.append(loop.at_frequency(frequency, rejection_db, 1e3))
+        points = {name: loop.at_frequency(frequency, rejection_db, point) for point, name in PSRR_POINTS}
+        lines += [figure(f"psrr_{name}_code{code}_db", value) for name, value in points.items()]
+        worst.append(points["1khz"])
     if not worst:
         raise MeasurementError("psrr: no codes to read")
     return [figure("psrr_1khz_db", min(worst)), *lines]
@@ -262,20 +262,23 @@ def click(time, out, when, settle=2e-3, window=0.5e-3, lead=20e-6):
     settle after the step."""
     settled = float(np.mean(tone.uniform(time, out, when + settle, when + settle + window, 400)[1]))
     grid, filtered = lowpass(time, out, when - lead, when + window)
-    after = grid >= when
-    inside = (np.asarray(time) >= when) & (np.asarray(time) <= when + window)
-    if not np.any(inside):
-        raise MeasurementError(f"no time point in the {window:g} s after the step at {when:g} s")
-    return float(np.max(np.abs(filtered[after] - settled))), float(np.max(np.abs(np.asarray(out)[inside] - settled)))
+    raw = np.asarray(out)[_after_step(time, when, window)]
+    return float(np.max(np.abs(filtered[grid >= when] - settled))), float(np.max(np.abs(raw - settled)))
 
 
 def droop(time, supply, when, window=0.5e-3):
     """How far a supply falls below its level at a code step, over the window after it."""
-    time, supply = np.asarray(time), np.asarray(supply)
+    supply = np.asarray(supply)
+    return float(np.interp(when, time, supply) - np.min(supply[_after_step(time, when, window)]))
+
+
+def _after_step(time, when, window):
+    """The simulated points within window after a step at when."""
+    time = np.asarray(time)
     inside = (time >= when) & (time <= when + window)
     if when < time[0] or not np.any(inside):
         raise MeasurementError(f"no time point in the {window:g} s after the step at {when:g} s")
-    return float(np.interp(when, time, supply) - np.min(supply[inside]))
+    return inside
 
 
 def demo(folder, **_):
