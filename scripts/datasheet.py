@@ -399,7 +399,7 @@ The DSP picks the lowest code whose f(k) is at least the bandwidth that the sign
 
 ### Supplies
 
-The analog blocks run from vdd, and the sequencer and the inputs of the level shifters from vdl. The host feeds the reference current into iref and holds vcm at vdd/2. Every bias derives from IREF, so the circuit starts with its supplies, which may ramp in any order. Until vdl is up a level shifter may hold either state, and the code becomes valid when vdl settles. The inner switch supply vsw follows vdd with a time constant of 1.6 ms to 3.4 ms over the corners, so it settles within about 30 ms of power-up.
+The analog blocks run from vdd, and the sequencer and the inputs of the level shifters from vdl. The host feeds the reference current into iref and holds vcm at vdd/2. Every bias derives from IREF, so the circuit starts with its supplies, which may ramp in any order. Until vdl is up a level shifter may hold either state, and the code becomes valid when vdl settles. The inner switch supply vsw follows vdd with a time constant of 1.6 ms to 3.5 ms over the corners, so it settles within about 30 ms of power-up.
 
 vcm is the signal's reference. A ripple on vcm reaches out about 9 times larger at 1 kHz, as an input's would, so the chip must decouple it. The supply rejection below is that of vdd alone.
 
