@@ -17,8 +17,12 @@ Xinn mirror inn tail2 tail2 sg13_hv_pmos w=200u l=5u ng=20 ; same as inp
 Xfbn x fbn tail2 tail2 sg13_hv_pmos w=200u l=5u ng=20 ; same as inp
 
 * mirror load
-Xmirror mirror mirror vss vss sg13_hv_nmos w=150u l=10u ng=15 ; longer than the quad for offset and flicker
-Xmirrorout x mirror vss vss sg13_hv_nmos w=150u l=10u ng=15 ; matches mirror
+Xmirror mirror mirror msrc vss sg13_hv_nmos w=150u l=10u ng=15 ; longer than the quad for offset and flicker
+Xmirrorout x mirror xsrc vss sg13_hv_nmos w=150u l=10u ng=15 ; matches mirror
+* source degeneration: (gm + gmb) R near 4 at the top code cuts the mirror's noise current by about 5x;
+* 5 um wide and 90.5 um long (452 um2) keeps the resistor's own flicker under the degenerated device's
+Xdegen msrc vss vss rhigh w=5u l=90.5u ; 25 kohm, 0.25 V at the top code's 10 uA
+Xdegenout xsrc vss vss rhigh w=5u l=90.5u ; matches Xdegen
 
 * second stage
 Xdrive out x vss vss sg13_hv_nmos w=48u l=2u ng=6 ; same current density as mirror, sets x at mirror vgs
