@@ -78,6 +78,7 @@ class Sheet:
     rows: list
     extracted: list
     schematics: list
+    temperatures: dict = None
 
     @property
     def core(self):
@@ -126,7 +127,11 @@ def read_rows(config_path):
             if not row.source:
                 raise DatasheetError(f"row {row.name}: bench {row.bench} is neither a deck of {config_path} nor one of {', '.join(SOURCES)}")
             rows.append(row)
-    return Sheet(corners, typical[0], rows, [name for name in cells if name in drawn], [name for name in cells if name not in drawn])
+    temperatures = {corner["name"]: corner.get("temp") for corner in limits["corner"]}
+    if None in temperatures.values():
+        raise DatasheetError(f"{config['include']}: a corner has no temp")
+    return Sheet(corners, typical[0], rows, [name for name in cells if name in drawn], [name for name in cells if name not in drawn],
+                 temperatures)
 
 
 def read_values(build, sheet):
@@ -239,6 +244,26 @@ def supply_rejection(folder):
     return {code: rejection(folder, code) for code in (0, TOP)}
 
 
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+NOISE_BAND_HZ = (20.0, 4000.0)
+SIGNAL_BANDWIDTH_HZ = 4000.0
+
+
+def noise_efficiency(noise_vrms, current_a, temperature_c, band=NOISE_BAND_HZ):
+    """Noise efficiency factor: the noise against a lone bipolar transistor's at the same total current and band."""
+    kelvin = temperature_c + 273.15
+    thermal_voltage = BOLTZMANN * kelvin / CHARGE
+    return noise_vrms * math.sqrt(2 * current_a / (math.pi * thermal_voltage * 4 * BOLTZMANN * kelvin * (band[1] - band[0])))
+
+
+def figure_of_merit(dynamic_range_db, power_w, bandwidth_hz=SIGNAL_BANDWIDTH_HZ):
+    """DR + 10 log10(bandwidth / P), in dB."""
+    if power_w <= 0:
+        raise DatasheetError(f"a supply power of {power_w} W has no figure of merit")
+    return dynamic_range_db + 10 * math.log10(bandwidth_hz / power_w)
+
+
 CLICK_BUDGET_MV = 10.0
 STEPS = (("0to15", "code 0 to 15"), ("15to0", "code 15 to 0"), ("14to15", "code 14 to 15"))
 
@@ -259,10 +284,14 @@ def bench_figures(folder):
     return figures
 
 
-def step_figure(figures, name, corner):
+def bench_value(figures, name, bench, corner):
     if name not in figures:
-        raise DatasheetError(f"the system testbench printed no {name} at {corner}")
+        raise DatasheetError(f"the {bench} testbench printed no {name} at {corner}")
     return figures[name]
+
+
+def step_figure(figures, name, corner):
+    return bench_value(figures, name, "system", corner)
 
 
 def figure_text(value):
@@ -479,6 +508,24 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
     lines += row_table(sheet, stretch, values, netlists, statuses)
     lines += ["", f"Run: {run}.", "", "### Project rows", "", "These rows are the project's own, beyond the specification.", ""]
     lines += row_table(sheet, own, values, netlists, statuses)
+    lines += ["", f"Run: {run}.", ""]
+
+    # noise and figure of merit at the top code
+    lines += ["## Noise and figure of merit", "",
+              "The noise is the top code's input-referred noise from 20 Hz to 4 kHz with the 2.2 kohm source, from the noise "
+              "testbench, and the dynamic range is 80 mVrms over it. The current and power are the whole supply's at the top code "
+              "from the system testbench, IREF included, at the corner's own supply. The noise efficiency factor takes that current "
+              "at the corner's temperature over the same band, and the figure of merit is DR + 10 log10(4 kHz / P).", ""]
+    merit_rows = []
+    for corner in sheet.corners:
+        noise_run = bench_figures(corner_folder(build, "noise", corner))
+        system_run = bench_figures(corner_folder(build, "system", corner))
+        noise_uv, range_db = (bench_value(noise_run, name, "noise", corner) for name in ("noise_uvrms", "dynamic_range_db"))
+        current_ua, power_uw = (bench_value(system_run, name, "system", corner) for name in ("top_current_ua", "power_uw"))
+        merit_rows.append([corner, f"{noise_uv:.2f}", f"{range_db:.1f}", f"{current_ua:.1f}", f"{power_uw:.1f}",
+                           f"{noise_efficiency(noise_uv * 1e-6, current_ua * 1e-6, sheet.temperatures[corner]):.1f}",
+                           f"{figure_of_merit(range_db, power_uw * 1e-6):.1f}"])
+    lines += table(["Corner", "Noise (uVrms)", "DR (dB)", "Current (uA)", "Power (uW)", "NEF", "FOM (dB)"], merit_rows)
     lines += ["", f"Run: {run}.", ""]
 
     # supply current against code

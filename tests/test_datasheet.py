@@ -17,6 +17,8 @@ import datasheet  # noqa: E402
 CORNERS = {"typical": 1.0, "slow_cold": 0.66, "fast_hot": 1.6}
 REJECTION_DB = {"typical": 0.0, "slow_cold": -3.0, "fast_hot": 2.0}
 FREQUENCY = np.logspace(1, 5, 401)
+# the top code's noise and supply at each corner; typical is the undegenerated DDA's, NEF 20.2 and FOM 158.5 dB
+MERIT = {"typical": (5.07, 83.96, 42.6378, 140.717), "slow_cold": (4.5, 85.0, 40.0, 120.0), "fast_hot": (5.5, 83.0, 45.0, 162.0)}
 STEP_FIGURES = {"click": (1.5, 2.5, 0.5), "click_raw": (110.0, 60.0, 20.0), "vsw_droop": (100.0, 140.0, 8.0), "tone_move": (76.0, 0.0, 2.0)}
 
 
@@ -49,9 +51,13 @@ def write_build(folder, supply_corners=("typical",)):
         scale = CORNERS[corner]
         lines = [f"{kind}_mv_{step} = {scale * number:.6g}" for kind, base in STEP_FIGURES.items()
                  for step, number in zip(("0to15", "15to0", "14to15"), base)]
+        noise_uv, range_db, current_ua, power_uw = MERIT[corner]
+        lines += [f"top_current_ua = {current_ua}", f"power_uw = {power_uw}"]
         (system / "post.log").write_text("gain_db = 20\n" + "\n".join(lines) + "\n")
+        noise = folder / "spec" / "noise" / corner
+        noise.mkdir(parents=True)
+        (noise / "post.log").write_text(f"noise_uvrms = {noise_uv}\ndynamic_range_db = {range_db}\n")
     noise = folder / "spec" / "noise" / "typical"
-    noise.mkdir(parents=True)
     for code in (0, 15):
         write_table(noise / f"noise_{code}.txt", {"frequency": FREQUENCY, "inoise_spectrum": np.full_like(FREQUENCY, 6e-9)})
     return folder
@@ -94,6 +100,10 @@ def test_known_build_gives_known_figures(tmp_path):
     assert not table_rows(text, "Tone move with the tone, code 15 to 0 (mV)")
     # the case's 15 to 0 click is 2.5 mV at typical, 1.65 at slow_cold and 4.0 at fast_hot, all inside 10 mV
     assert "exceeds the 10 mV budget" not in text
+
+    assert table_rows(text, "typical")[0] == ["typical", "5.07", "84.0", "42.6", "140.7", "20.2", "158.5"]
+    assert table_rows(text, "slow_cold")[0][5:] == ["20.6", "160.2"]
+    assert table_rows(text, "fast_hot")[0][5:] == ["18.9", "156.9"]
 
     supply = table_rows(text, 15)[1]
     assert supply == ["15", "16.000", "1"]
@@ -155,7 +165,9 @@ def test_supply_from_a_second_build_is_named(tmp_path):
     (lambda spec: (spec / "psrr" / "fast_hot" / "psrr_supply_15.txt").unlink(), "psrr_supply_15.txt: no such table"),
     (lambda spec: (spec / "gain" / "typical" / "supply.txt").write_text(" code vdd_current vdl_current\n 0 1e-6 1e-12\n 1 2e-6 1e-12\n"), "codes must run from 0 to 15"),
     (lambda spec: (spec / "system" / "slow_cold" / "post.log").unlink(), "post.log: no such file"),
-    (lambda spec: (spec / "system" / "fast_hot" / "post.log").write_text("click_mv_0to15 = 1.5\n"), "no click_mv_15to0 at fast_hot"),
+    (lambda spec: (spec / "system" / "fast_hot" / "post.log").write_text("click_mv_0to15 = 1.5\ntop_current_ua = 45\npower_uw = 162\n"), "no click_mv_15to0 at fast_hot"),
+    (lambda spec: (spec / "noise" / "slow_cold" / "post.log").write_text("noise_uvrms = 4.5\n"), "noise testbench printed no dynamic_range_db at slow_cold"),
+    (lambda spec: (spec / "system" / "typical" / "post.log").write_text("top_current_ua = 42.6\npower_uw = 0\n"), "no figure of merit"),
     (lambda spec: (spec / "system" / "typical" / "post.log").write_text("click_mv_0to15 = 1.5e\n"), "'1.5e', not a number"),
 ])
 def test_missing_or_garbled_input_fails(tmp_path, damage, message):
