@@ -11,7 +11,7 @@ DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/render.py,$(wildcard layou
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all layout test pytest signoff demo sim crossings logic flow datasheet chirp thd_record noise_record clean
+.PHONY: all layout test pytest signoff demo sim crossings logic flow datasheet chirp thd_record noise_record noise_split clean
 
 all: build/sequencer.spice $(DRAWN:%=build/layout/%.gds) build/astmic.osdi
 
@@ -110,6 +110,15 @@ thd_record: all $(MODEL_FITS)
 
 noise_record: all $(MODEL_FITS)
 	$(PYTHON) -m measure.records noise --document doc/model_noise.md
+
+# input noise by device group at typical, outside CI; the noise testbench's own run gives the totals it must close on
+# The split runs the schematic, because the drawn DDA predates the mirror's degeneration.
+NOISE_RUN := build/signoff/astmic.sim.noise/spec/noise/typical
+SPLIT_RUN := build/signoff/noise_split.sim.noise_split/spec/noise_split/typical
+noise_split: build/sequencer.spice
+	signoff sim $(CONFIG) noise --corner typical --schematic
+	signoff sim benches/noise_split.toml noise_split --corner typical --schematic
+	$(PYTHON) -m measure.noise_split $(SPLIT_RUN) --noise-run $(NOISE_RUN) --document doc/noise_split.md
 
 clean:
 	rm -rf build

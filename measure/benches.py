@@ -70,12 +70,17 @@ def psrr(folder, codes=(0, TOP), **_):
     return [figure("psrr_1khz_db", min(worst)), *lines]
 
 
+def own_bandwidth(table, where):
+    """A code's own -3 dB frequency against its gain at 20 Hz, the top of that code's noise band."""
+    frequency, response = _closed_loop(table, where)
+    return loop.corner_frequency(frequency, response, 20.0)
+
+
 def noise_figures(folder, signal_vrms=80e-3, **_):
     gains, spectra = _tables(folder, "gain"), _tables(folder, "noise")
     totals = []
     for code in CODES:
-        frequency, response = _closed_loop(gains[code], f"gain_{code}")
-        top = loop.corner_frequency(frequency, response, 20.0)
+        top = own_bandwidth(gains[code], f"gain_{code}")
         where = f"noise_{code}"
         totals.append(noise.integrated(column(spectra[code], "frequency", where), column(spectra[code], "inoise_spectrum", where), 20.0, top))
     spectrum = spectra[TOP]

@@ -25,3 +25,12 @@ def card_parameters():
     """Model parameters that differ from code to code, for a card to be written and read back."""
     parameters = {key: [float(code + 1) for code in range(16)] for key in model_fit.PER_CODE}
     return parameters | {"cf": 44e-12, "swing_low": 0.1, "swing_high": 0.2, "ivdl": 1e-12}
+
+
+def write_raw(path, names, data, flags="real"):
+    """A binary raw file as ngspice's write gives it: names and a (points, variables) array of float64."""
+    data = np.asarray(data, float)
+    header = ["Title: * test", "Date: none", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {data.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.astype("<f8").tobytes())

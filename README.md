@@ -116,6 +116,8 @@ In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, and 
 
 `make sim BENCH=gain CORNER=slow_cold` runs one testbench at one corner. `make logic` runs the sequencer testbench and the reset test, and `make flow` the OpenROAD flow of the sequencer under build/flow. `make layout` writes the GDS of the drawn blocks into build/layout and redraws their pictures in doc/. `make crossings` runs each block's shortest testbench at the crossings of the operating ranges.
 
+`make noise_split` runs the noise testbench and the noise_split testbench (benches/noise_split.toml, which includes the sign-off configuration and adds that one testbench) on the schematic at typical, and rewrites doc/noise_split.md with the input noise of codes 0 and 15 split by device group, white and flicker apart, and its closure on the noise testbench's figures. It takes about a minute and a half and runs outside CI.
+
 `make chirp`, `make thd_record` and `make noise_record` fit the model at the three corners (through the model testbench) and run the records that are too long for CI, rewriting doc/chirp.md with doc/chirp.png, doc/model_thd.md and doc/model_noise.md. A corner's fit is made again only when a circuit, a drawn block, a model deck, the fit code, the model or the sign-off configuration has changed since its card was written. Each card names the commit it was fitted at (as `git describe --always --dirty` gives it), and each record names that commit beside its own. `make datasheet RUN="..."` rewrites doc/datasheet.md and its plots from the sign-off build in build/signoff/astmic (SHEET_BUILD names another), and RUN names the run that made that build.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, KLayout's Python module in $PYTHON_EXE, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which holds each row and part that isn't met or built yet, with its reason.
