@@ -13,7 +13,6 @@ LAYERS = {
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Via2": (29, 0), "Metal3": (30, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
-FINGER = 10.0
 GAP = 0.5
 BUS = 0.4
 STRAP = 0.5
@@ -82,7 +81,8 @@ def contacts(x1, x2, y):
 
 def label(net, x, y, metal="Metal2"):
     box(f"{metal}.pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(layer(f"{metal}.text")).insert(pya.DText(net, pya.DTrans(x, y)))
+    for purpose in ("pin", "text"):
+        top.shapes(layer(f"{metal}.{purpose}")).insert(pya.DText(net, pya.DTrans(x, y)))
 
 
 # metal2 buses and metal1 ties by net, joined later by the metal3 straps
@@ -96,75 +96,96 @@ def bus(net, x, y):
     span[0], span[1] = min(span[0], x), max(span[1], x)
 
 
-def mos(kind, length, count, strips, gate, finger=FINGER):
-    assert len(strips) == count + 1
-    return {"kind": kind, "length": length, "count": count, "strips": strips, "gate": gate, "finger": finger}
+# a PCell whose fingers may carry different gates; the outer fingers of a matched row are dummies
+def mos(kind, length, finger, gates, strips):
+    assert len(strips) == len(gates) + 1
+    return {"kind": kind, "length": length, "finger": finger, "gates": gates, "strips": strips}
+
+
+def device(unit):
+    count = len(unit["gates"])
+    return pcell(unit["kind"], w=f"{unit['finger'] * count:g}u", l=f"{unit['length']:g}u", ng=str(count))
 
 
 def width(unit):
     return shapes(device(unit), "Activ")[-1].right
 
 
-def device(unit):
-    return pcell(unit["kind"], w=f"{unit['finger'] * unit['count']:g}u", l=f"{unit['length']:g}u",
-                 ng=str(unit["count"]))
+def strips_of(x, unit):
+    return [item.moved(x, 0) for item in shapes(device(unit), "Metal1") if item.height() > 0.9 * unit["finger"]]
 
 
-# a row of PCells whose gates are barred on the far side (u above the finger) and whose strips
-# reach metal2 buses drawn over the devices; a strip on its own gate's net is run into the bar
-def row(y0, facing, placed, levels, gate_line, source, rail=None):
-    heights = {net: y0 + facing * level for net, level in levels.items()}
-    heights[gate_line] = y0 + facing * (placed[0][1]["finger"] + 0.35)
+def gates_of(x, unit):
+    return [item.moved(x, 0) for item in shapes(device(unit), "GatPoly")]
 
-    def y(u):
-        return y0 + facing * u
 
-    def wire(name, x1, u1, x2, u2):
-        box(name, x1, y(u1), x2, y(u2))
+# A row of PCells whose gate side lies on one line (edge), with the gate bars beyond it (facing is
+# +1 when the bars are above the devices). Depths are measured from that line into the devices, and
+# a bus deeper than a device's finger is reached by running its strips out past the far edge.
+# Each run of fingers on one gate gets its own poly bar, and a strip on the bar's net inside the run
+# or at the PCell's end runs straight into it (diodes and dummies).
+def row(edge, facing, placed, levels, gate_line, sources):
+    heights = {net: edge - facing * depth for net, depth in levels.items()}
+    heights[gate_line] = edge + facing * 0.35
+
+    def y(depth):
+        return edge - facing * depth
+
+    def wire(name, x1, depth1, x2, depth2):
+        box(name, x1, y(depth1), x2, y(depth2))
 
     for x, unit in placed:
-        cell = device(unit)
-        place(cell, x, y0, facing < 0)
-        strips = [item.moved(x, 0) for item in shapes(cell, "Metal1") if item.height() > 0.9 * unit["finger"]]
-        gates = [item.moved(x, 0) for item in shapes(cell, "GatPoly")]
-        finger, gate = unit["finger"], unit["gate"]
-        assert len(strips) == len(unit["strips"]) and len(gates) == unit["count"]
+        finger, nets = unit["finger"], unit["gates"]
+        place(device(unit), x, edge - finger if facing > 0 else edge + finger, facing < 0)
+        strips, gates = strips_of(x, unit), gates_of(x, unit)
+        assert len(strips) == len(unit["strips"]) and len(gates) == len(nets)
 
         for index, item in enumerate(gates):
-            drains = {unit["strips"][index], unit["strips"][index + 1]} - {source}
+            drains = {unit["strips"][index], unit["strips"][index + 1]} - sources
             if drains:
-                fingers.append((item.center().x, gate, drains.pop()))
+                fingers.append((item.center().x, nets[index], drains.pop()))
 
-        left, right = gates[0].left, gates[-1].right
-        for strip, net in zip(strips, unit["strips"]):
-            if net == gate:
-                wire("Metal1", strip.left, finger, strip.right, finger + 0.49)
+        runs = []
+        for index, net in enumerate(nets):
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = index
+            else:
+                runs.append([net, index, index])
+        for net, first, last in runs:
+            left, right = gates[first].left, gates[last].right
+            wire("GatPoly", left, -0.1, right, -0.6)
+            for item in gates[first:last + 1]:
+                middle = item.center().x
+                wire("Cont", middle - 0.08, -0.27, middle + 0.08, -0.43)
+            owned = [index for index in range(first, last + 2)
+                     if unit["strips"][index] == net and (first < index <= last or index in (0, len(nets)))]
+            for index in owned:
+                strip = strips[index]
+                wire("Metal1", strip.left, 0, strip.right, -0.49)
                 left, right = min(left, strip.left), max(right, strip.right)
-            if net == rail:
-                wire("Metal1", strip.left, -1.6, strip.right, 0)
+            wire("Metal1", left, -0.21, right, -0.49)
+            if net == gate_line:
+                for item in (gates[first], gates[last]):
+                    via1(item.center().x, y(-0.35))
+                    bus(net, item.center().x, y(-0.35))
+            elif not owned:
+                middle = gates[first].center().x
+                wire("Metal1", middle - 0.1, levels[net], middle + 0.1, -0.3)
+                via1(middle, y(levels[net]))
+                bus(net, middle, y(levels[net]))
+
+        for strip, net in zip(strips, unit["strips"]):
             if net in levels:
+                if levels[net] > finger:
+                    wire("Metal1", strip.left, finger, strip.right, levels[net] + 0.15)
                 via1(strip.center().x, y(levels[net]))
                 bus(net, strip.center().x, y(levels[net]))
 
-        wire("GatPoly", gates[0].left, finger + 0.1, gates[-1].right, finger + 0.6)
-        for item in gates:
-            middle = item.center().x
-            wire("Cont", middle - 0.08, finger + 0.27, middle + 0.08, finger + 0.43)
-        wire("Metal1", left, finger + 0.21, right, finger + 0.49)
-        middle = gates[0].center().x
-        if gate == gate_line:
-            for item in (gates[0], gates[-1]):
-                via1(item.center().x, y(finger + 0.35))
-                bus(gate, item.center().x, y(finger + 0.35))
-        elif gate in levels:
-            wire("Metal1", middle - 0.1, levels[gate], middle + 0.1, finger + 0.3)
-            via1(middle, y(levels[gate]))
-            bus(gate, middle, y(levels[gate]))
-
     # one implant over a pmos row, so the gaps between its PCells hold no pSD notch
     if placed[0][1]["kind"] == "pmosHV":
+        deepest = max(unit["finger"] for _, unit in placed)
         right = placed[-1][0] + width(placed[-1][1])
-        wire("pSD", placed[0][0] - 0.18, -0.4, right + 0.18, placed[0][1]["finger"] + 0.4)
+        wire("pSD", placed[0][0] - 0.18, -0.4, right + 0.18, deepest + 0.4)
     return heights
 
 
@@ -176,7 +197,7 @@ def tie(net, x1, x2, y):
     return y
 
 
-# p+ substrate ring on vss around a box
+# p+ substrate ring around a box, its metal1 the tie
 def ring(x1, y1, x2, y2):
     outer = pya.DBox(x1 - RING, y1 - RING, x2 + RING, y2 + RING)
     for name, grow in (("Activ", 0.0), ("pSD", 0.15)):
@@ -208,30 +229,26 @@ def spread(units, gaps):
     return placed
 
 
-def swap(strips, first, second):
-    return [{first: second, second: first}.get(net, net) for net in reversed(strips)]
-
-
 def centroid(gate, drain, among=None):
     xs = [x for x, g, d in (among or fingers) if (g, d) == (gate, drain)]
     return sum(xs) / len(xs), len(xs)
 
 
 # Two odd finger counts can't share a centroid in one diffusion, so such a row is two halves,
-# the right one the left one mirrored with the devices swapped, and their spacing is solved.
-def split(left, first, second, kind, length, gate, source):
-    half = mos(kind, length, len(left) - 1, left, gate)
-    other = mos(kind, length, len(left) - 1, swap(left, first, second), gate)
-    ends = mos(kind, length, 1, [source, source], source)
+# the right one the left one mirrored with the drains swapped, and their spacing is solved.
+def split(left, first, second, source):
+    swapped = [{first: second, second: first}.get(net, net) for net in reversed(left["strips"])]
+    right = dict(left, strips=swapped, gates=list(reversed(left["gates"])))
 
     def offset(space):
-        placed = spread([ends, half, other, ends], [GAP, space, GAP])
+        placed = spread([left, right], [space])
         trial = []
-        for x, unit in placed[1:3]:
-            poly = shapes(device(unit), "GatPoly")
-            for index, item in enumerate(poly):
+        for x, unit in placed:
+            for index, item in enumerate(gates_of(x, unit)):
                 nets = {unit["strips"][index], unit["strips"][index + 1]} - {source}
-                trial.append((x + item.center().x, gate, nets.pop()))
+                if nets:
+                    trial.append((item.center().x, unit["gates"][index], nets.pop()))
+        gate = left["gates"][-1]
         return centroid(gate, first, trial)[0] - centroid(gate, second, trial)[0], placed
 
     base, _ = offset(1.0)
@@ -252,95 +269,132 @@ def alternate(count, source, drains):
     return strips
 
 
-# load halves about the bias pair, master and replica alternating with the master at both ends
-load = mos(pmos, 5, 20, alternate(20, "vdd", ["out"] * 10), "ibias")
-bias = ["ibias"]
-for index in range(10):
-    bias += ["vdd", "itest" if index % 2 == 0 else "ibias"]
-top_row = spread([load, mos(pmos, 5, 1, ["vdd", "vdd"], "vdd"), mos(pmos, 5, 20, bias, "ibias"),
-                  mos(pmos, 5, 1, ["vdd", "vdd"], "vdd"), load], [GAP] * 4)
+# load, bias pair and null source share one gate line; 12.5 um fingers give the master and the
+# replica an even count of drain strips, so one diffusion holds both with a common centroid
+load = mos(pmos, 5, 12.5, ["vdd"] + ["ibias"] * 32 + ["vdd"], ["vdd"] + alternate(32, "vdd", ["out"] * 16) + ["vdd"])
+bias = ["vdd"]
+for net in "abbabaab":
+    bias += [{"a": "ibias", "b": "itest"}[net], "vdd"]
+bias = mos(pmos, 5, 12.5, ["vdd"] + ["ibias"] * 16 + ["vdd"], ["vdd"] + bias + ["vdd"])
+null_source = mos(pmos, 5, 10.0, ["ibias"] * 5, alternate(5, "vdd", ["zgate"] * 2) + ["zgate"])
+top_row = spread([load, bias, null_source], [GAP, GAP])
 
-# tails, drains from the outer end in: a is tail1, b is tail2
-half = ["vdd"]
+# tails, drains from the outer dummy in: a is tail1, b is tail2
+half = ["vdd", "vdd"]
 for net in "abababab" "babba":
     half += [{"a": "tail1", "b": "tail2"}[net], "vdd"]
-half = half[:-1]
-tail_row = split(half, "tail1", "tail2", pmos, 5, "ibias", "vdd")
-
-# mirror, drains from the outer end in: a is mirror, b is mirrorout
-half = []
-for net in "babababa":
-    half += [{"a": "mirror", "b": "x"}[net], "vss"]
-mirror_row = split(half, "mirror", "x", nmos, 10, "mirror", "vss")
+half = mos(pmos, 5, 10.0, ["vdd"] + ["ibias"] * 25, half[:-1])
+tail_row = split(half, "tail1", "tail2", "vdd")
 
 
-# input quad, one well a tail, the second well mirrored about the quad's centre
+# Each mirror device has its own source resistor, so a group of one device shares no strip with
+# the next group; the groups run A B B A at the unit level and the row is symmetric about x = 0.
+def group(drain, source, count, dummy=""):
+    strips = alternate(count, source, [drain] * (count // 2))
+    gates = ["mirror"] * count
+    if dummy == "left":
+        return mos(nmos, 10, 12.5, [source] + gates, [source] + strips)
+    if dummy == "right":
+        return mos(nmos, 10, 12.5, gates + [source], strips + [source])
+    return mos(nmos, 10, 12.5, gates, strips)
+
+
+# The end dummies share the outer source strip, so gate, source and drain are all msrc and LVS
+# drops them.
+mirror_units = [group("mirror", "msrc", 2, "left")]
+for index in range(5):
+    mirror_units.append(group("x", "xsrc", 4) if index % 2 == 0 else group("mirror", "msrc", 4))
+mirror_units.append(group("mirror", "msrc", 2, "right"))
+mirror_row = spread(mirror_units, [GAP] * 6)
+
+
+# input quad, one well a tail, one diffusion a well with a dummy finger at each end, ABBA in
+# two-finger units; the second well is the first mirrored about the quad's centre
 def quad(tail, first, second, first_drain, second_drain):
-    units = [mos(pmos, 5, 2, [tail] * 3, tail)]
+    gates, strips = [tail], [tail, tail]
     for unit in "abbaabbaabbaabbaabba":
         gate, drain = (first, first_drain) if unit == "a" else (second, second_drain)
-        units.append(mos(pmos, 5, 2, [tail, drain, tail], gate))
-    units.append(mos(pmos, 5, 2, [tail] * 3, tail))
-    return spread(units, [GAP] * (len(units) - 1))
+        gates += [gate, gate]
+        strips += [drain, tail]
+    return spread([mos(pmos, 5, 10.0, gates + [tail], strips + [tail])], [])
 
 
 # vdd well: load and bias facing down over the tails, one n-well tie between them
-tails = row(0.0, 1, tail_row, {"vdd": 2.0, "tail1": 5.0, "tail2": 8.0}, "ibias", "vdd")
-loads = row(22.3, -1, top_row, {"vdd": 2.0, "out": 5.0, "itest": 8.0}, "ibias", "vdd")
+tails = row(10.0, 1, tail_row, {"vdd": 8.0, "tail1": 5.0, "tail2": 2.0}, "ibias", {"vdd"})
+loads = row(12.3, -1, top_row, {"vdd": 4.0, "itest": 8.0, "zgate": 10.5, "out": 14.0}, "ibias", {"vdd"})
 vdd_left = min(top_row[0][0], tail_row[0][0])
 vdd_right = max(top_row[-1][0] + width(top_row[-1][1]), tail_row[-1][0] + width(tail_row[-1][1]))
 vdd_tie = tie("vdd", vdd_left, vdd_right, 11.15)
-box("NWell", vdd_left - WELL, -WELL, vdd_right + WELL, 22.3 + WELL)
+box("NWell", vdd_left - WELL, -WELL, vdd_right + WELL, 12.3 + 12.5 + WELL)
 
 # quad wells, tied to their own tails, inside the first ring
 quad_top, quad_bottom = quad("tail1", "inp", "fbp", "x", "mirror"), quad("tail2", "inn", "fbn", "mirror", "x")
 quad_left = quad_top[0][0]
 quad_right = quad_top[-1][0] + width(quad_top[-1][1])
-inputs = row(-15.4, 1, quad_top, {"tail1": 1.5, "mirror": 3.5, "x": 5.5, "fbp": 8.0}, "inp", "tail1")
-tail1_tie = tie("tail1", quad_left, quad_right, -15.4 + 11.15)
+inputs = row(-5.4, 1, quad_top, {"tail1": 8.5, "mirror": 6.5, "x": 4.5, "fbp": 2.0}, "inp", {"tail1"})
+tail1_tie = tie("tail1", quad_left, quad_right, -5.4 + 1.15)
 box("NWell", quad_left - WELL, -15.4 - WELL, quad_right + WELL, -15.4 + 11.4 + WELL)
-returns = row(-18.8, -1, quad_bottom, {"tail2": 1.5, "x": 3.5, "mirror": 5.5, "fbn": 8.0}, "inn", "tail2")
-tail2_tie = tie("tail2", quad_left, quad_right, -18.8 - 11.15)
+returns = row(-28.8, -1, quad_bottom, {"tail2": 8.5, "x": 6.5, "mirror": 4.5, "fbn": 2.0}, "inn", {"tail2"})
+tail2_tie = tie("tail2", quad_left, quad_right, -28.8 - 1.15)
 box("NWell", quad_left - WELL, -18.8 - 11.4 - WELL, quad_right + WELL, -18.8 + WELL)
 ring(quad_left - WELL - 1.0, -18.8 - 11.4 - WELL - 1.0, quad_right + WELL + 1.0, -15.4 + 11.4 + WELL + 1.0)
 
-# nmos mirror under the quad, its sources run straight into the second ring
-mirrors = row(-34.9, -1, mirror_row, {"x": 5.0}, "mirror", "vss", rail="vss")
-mirror_left = mirror_row[0][0]
-mirror_right = mirror_row[-1][0] + width(mirror_row[-1][1])
-ring_left, ring_right, ring_top, ring_bottom = mirror_left - 1.0, mirror_right + 1.0, -33.6, -98.7
+# nmos mirror under the quad, gate bars below
+mirrors = row(-47.4, -1, mirror_row, {"msrc": 10.5, "x": 6.5, "xsrc": 2.5}, "mirror", {"msrc", "xsrc"})
+
+# second ring round the mirror, Cc, the stage and the degeneration resistors
+cap_width = 203.0
+resistor_span = 101.0
+ring_width = 1.0 + cap_width + resistor_span + 2.0
+ring_left, ring_right = -ring_width / 2, ring_width / 2
+ring_top = -33.6
+cap_top = -54.0
+ring_bottom = cap_top - 51.6
 ring(ring_left, ring_bottom, ring_right, ring_top)
 quad_floor = -18.8 - 11.4 - WELL - 1.0 - RING
 box("Metal1", -1.0, ring_top + RING - 0.3, 1.0, quad_floor + 0.3)
 box("pSD", quad_left - WELL - 1.0 - RING - 0.15, ring_top + RING, quad_right + WELL + 1.0 + RING + 0.15, quad_floor)
 
-# second stage and nulling branch, gates barred on top at yt
-yt = -85.0
-drive = mos(nmos, 2, 6, alternate(6, "vss", ["out"] * 3), "x", finger=8.0)
-null = mos(nmos, 4, 1, ["x", "xc"], "zgate", finger=8.0)
-null_top = mos(nmos, 4, 1, ["zgate", "zsource"], "zgate", finger=2.0)
-null_bottom = mos(nmos, 2, 1, ["zsource", "vss"], "zsource", finger=6.0)
-null_source = mos(pmos, 5, 5, alternate(5, "vdd", ["zgate"] * 2) + ["zgate"], "ibias")
-cap_right = ring_left + 1.0 + 203.0
+# degeneration pair, dummy A B dummy from the mirror down, lying on their side with the vss heads
+# at the right; a metal1 frame on vss joins the dummies' heads and shields the pair above and below
+resistor = pcell("rhigh", w="5u", l="90.5u", b="0")
+cap_right = ring_left + 1.0 + cap_width
+res_right = cap_right + resistor_span
+res_head = res_right - 90.78
+res_bottoms = {}
+for index, net in enumerate(["dummy", "msrc", "xsrc", "dummy"]):
+    res_bottoms[net] = cap_top - 5.0 - 6.0 * index
+    place(resistor, res_right, res_bottoms[net], rotation=1)
+frame_top = cap_top + 0.5
+frame_bottom = cap_top - 6.0 * 3 - 5.0 - 0.5
+box("Metal1", res_head - 0.13, frame_top, res_right + 0.41, frame_top + 0.3)
+box("Metal1", res_head - 0.13, frame_bottom - 0.3, res_right + 0.41, frame_bottom)
+box("Metal1", res_right + 0.15, frame_bottom - 0.3, res_right + 0.41, frame_top + 0.3)
+box("Metal1", res_head - 0.13, cap_top - 4.98, res_head + 0.13, frame_top + 0.3)
+box("Metal1", res_head - 0.13, frame_bottom - 0.3, res_head + 0.13, frame_bottom + 1.0)
+for net in ("msrc", "xsrc"):
+    y = res_bottoms[net] + 2.5
+    via1(res_head, y)
+    bus(net, res_head, y)
+
+# second stage and nulling branch right of Cc, gates barred on top at yt, close enough to the
+# ring's bottom side for the latch-up rule
+yt = ring_bottom + 18.0
+drive = mos(nmos, 2, 8.0, ["x"] * 6, alternate(6, "vss", ["out"] * 3))
+null = mos(nmos, 4, 8.0, ["zgate"], ["x", "xc"])
+null_top = mos(nmos, 4, 2.0, ["zgate"], ["zgate", "zsource"])
+null_bottom = mos(nmos, 2, 6.0, ["zsource"], ["zsource", "vss"])
 x = cap_right + 3.0
 stage = []
 for unit in (drive, null, null_top, null_bottom):
     stage.append((snap(x), unit))
     x += width(unit) + GAP
-source_left = snap(x + 2.0 + WELL)
-source_right = source_left + width(null_source)
 for x, unit in stage:
     place(device(unit), x, yt - unit["finger"])
-place(device(null_source), source_left, yt - FINGER)
 
 
 def strip_of(x, unit, index):
-    item = [s for s in shapes(device(unit), "Metal1") if s.height() > 0.9 * unit["finger"]][index]
-    return item.moved(x, 0)
-
-
-def gates_of(x, unit):
-    return [item.moved(x, 0) for item in shapes(device(unit), "GatPoly")]
+    return strips_of(x, unit)[index]
 
 
 def bar(x1, x2, poly_x1, poly_x2, gate_centres):
@@ -350,7 +404,10 @@ def bar(x1, x2, poly_x1, poly_x2, gate_centres):
     box("Metal1", x1, yt + 0.21, x2, yt + 0.49)
 
 
-# drive: sources to the ring, out on metal2 towards Cc
+# device vss bus under the stage
+vss_y = yt - 11.5
+
+# drive: sources down to the vss bus, out on metal2 towards Cc
 (drive_x, _), (null_x, _), (top_x, _), (bottom_x, _) = stage
 poly = gates_of(drive_x, drive)
 bar(poly[0].left, poly[-1].right, poly[0].left, poly[-1].right, [item.center().x for item in poly])
@@ -358,15 +415,18 @@ out_y = yt - 4.0
 for index, net in enumerate(drive["strips"]):
     strip = strip_of(drive_x, drive, index)
     if net == "vss":
-        box("Metal1", strip.left, ring_bottom - 0.3, strip.right, yt - 8.0)
+        box("Metal1", strip.left, vss_y, strip.right, yt - 8.0)
+        via1(strip.center().x, vss_y)
+        bus("vss", strip.center().x, vss_y)
     else:
         via1(strip.center().x, out_y)
         bus("out", strip.center().x, out_y)
 
 # x: the drive's bar to the null's drain on metal2
 x_strip = strip_of(null_x, null, 0)
-via1(poly[0].center().x, yt + 0.35)
-bus("x", poly[0].center().x, yt + 0.35)
+drive_gate = poly[0].center().x
+via1(drive_gate, yt + 0.35)
+bus("x", drive_gate, yt + 0.35)
 bus("x", x_strip.center().x, yt + 0.35)
 box("Metal2", x_strip.center().x - 0.2, yt - 1.2, x_strip.center().x + 0.2, yt + 0.35)
 via1(x_strip.center().x, yt - 1.0)
@@ -381,6 +441,10 @@ for item in (null_poly[0], top_poly[0]):
     box("Cont", middle - 0.08, yt + 0.27, middle + 0.08, yt + 0.43)
 box("Metal1", null_poly[0].left, yt + 0.21, top_poly[0].right, yt + 0.49)
 box("Metal1", zgate_strip.left, yt, zgate_strip.right, yt + 0.49)
+via1(zgate_strip.center().x, yt + 0.35)
+zgate_y = frame_bottom - 1.2
+box("Metal2", zgate_strip.center().x - 0.2, yt + 0.15, zgate_strip.center().x + 0.2, zgate_y)
+bus("zgate", zgate_strip.center().x, zgate_y)
 
 # zsource: null_top's source across to null_bottom's diode
 zsource_strip = strip_of(top_x, null_top, 1)
@@ -390,43 +454,33 @@ box("Metal1", zsource_strip.left, yt - 1.3, bottom_strip.right, yt - 1.0)
 bar(bottom_strip.left, bottom_poly[0].right, bottom_poly[0].left, bottom_poly[0].right, [bottom_poly[0].center().x])
 box("Metal1", bottom_strip.left, yt, bottom_strip.right, yt + 0.49)
 vss_strip = strip_of(bottom_x, null_bottom, 1)
-box("Metal1", vss_strip.left, ring_bottom - 0.3, vss_strip.right, yt - 6.0)
+box("Metal1", vss_strip.left, vss_y, vss_strip.right, yt - 6.0)
+via1(vss_strip.center().x, vss_y)
+bus("vss", vss_strip.center().x, vss_y)
 
-# null source in its own well beside the stage
-source_poly = gates_of(source_left, null_source)
-bar(source_poly[0].left, source_poly[-1].right, source_poly[0].left, source_poly[-1].right,
-    [item.center().x for item in source_poly])
-via1(source_poly[0].center().x, yt + 0.35)
-bus("ibias", source_poly[0].center().x, yt + 0.35)
-zgate_y, vdd_y = yt - 7.0, yt - 3.0
-for index, net in enumerate(null_source["strips"]):
-    strip = strip_of(source_left, null_source, index)
-    level = zgate_y if net == "zgate" else vdd_y
-    via1(strip.center().x, level)
-    bus(net, strip.center().x, level)
-source_tie = tie("vdd", source_left, source_right, yt + 1.15)
-box("NWell", source_left - WELL, yt - FINGER - WELL, source_right + WELL, yt + 1.4 + WELL)
-
-# zgate from the source's drains up to the bar
-via1(zgate_strip.center().x, yt + 0.35)
-box("Metal2", zgate_strip.center().x - 0.2, yt + 0.15,
-    bottom_x + width(null_bottom) + 0.5, yt + 0.55)
-box("Metal2", bottom_x + width(null_bottom) + 0.1, zgate_y - 0.2, bottom_x + width(null_bottom) + 0.5, yt + 0.55)
-bus("zgate", bottom_x + width(null_bottom) + 0.3, zgate_y)
+# resistor frame down to the vss bus, across the zgate line on metal1
+box("Metal1", res_right + 0.15, vss_y, res_right + 0.41, frame_bottom)
+via1(res_right + 0.28, vss_y)
+bus("vss", res_right + 0.28, vss_y)
 
 # compensation capacitor, two MIMs turned on their side, bottom plates on out and top plates on xc
 capacitor = pcell("cmim", w="50u", l="100u")
-cap_top = -47.1
 for index in range(2):
     right = cap_right - index * 103.0
     place(capacitor, right, cap_top - 50.0, rotation=1)
 box("Metal5", cap_right - 102.9, cap_top - 30.0, cap_right - 100.1, cap_top - 20.0)
 box("TopMetal1", cap_right - 103.5, cap_top - 30.0, cap_right - 99.5, cap_top - 20.0)
 
-# out: drive bus to the bottom plate
+# out: drive bus to the right-hand bottom plate
 stack("Metal2", "Metal5", cap_right + 1.2, out_y)
 bus("out", cap_right + 1.2, out_y)
 box("Metal5", cap_right - 0.6, out_y - 0.6, cap_right + 1.5, out_y + 0.6)
+
+# out: the load comes down the left edge onto the left-hand bottom plate
+out_x = ring_left + 1.0
+out_landing = cap_top + 1.2
+stack("Metal3", "Metal5", out_x, out_landing)
+box("Metal5", out_x - 0.35, cap_top + 0.3, out_x + 0.35, out_landing)
 
 # xc: the null's source down to a stack and across to the top plate
 xc_strip = strip_of(null_x, null, 1)
@@ -435,46 +489,58 @@ box("Metal1", xc_strip.left, xc_y, xc_strip.right, yt - 8.0)
 stack("Metal1", "TopMetal1", xc_strip.center().x, xc_y)
 box("TopMetal1", cap_right - 3.0, xc_y - 1.0, xc_strip.center().x + 0.82, xc_y + 1.0)
 
+# the vss pin: the device bus and the ring's bottom side meet in this metal2 piece and nowhere else
+pin_x = res_right + 0.28
+pin_y = ring_bottom - RING / 2
+box("Metal2", pin_x - 0.4, pin_y - 0.2, pin_x + 0.4, vss_y)
+for offset in (-0.25, 0.25):
+    box("Via1", pin_x + offset - 0.095, pin_y - 0.095, pin_x + offset + 0.095, pin_y + 0.095)
+
 # thick oxide over every device
 everything = top.dbbox()
 box("ThickGateOx", everything.left - 0.3, everything.bottom - 0.3, everything.right + 0.3, everything.top + 0.3)
 
-# straps on metal3, each joining the buses and ties of its net at the heights listed
-source_gate = gates_of(source_left, null_source)[0].center().x
-source_vdd = strip_of(source_left, null_source, 4).center().x
-drive_gate = gates_of(drive_x, drive)[0].center().x
-straps = [("tail1", -100.0, [tails["tail1"], tail1_tie, inputs["tail1"]]),
-          ("tail2", -98.0, [tails["tail2"], returns["tail2"], tail2_tie]),
-          ("mirror", -60.0, [inputs["mirror"], returns["mirror"], mirrors["mirror"]]),
-          ("x", drive_gate, [inputs["x"], returns["x"], mirrors["x"], yt + 0.35]),
-          ("out", drive_gate + 2.38, [loads["out"], out_y]),
-          ("ibias", source_gate, [loads["ibias"], tails["ibias"], yt + 0.35]),
-          ("vdd", source_vdd, [loads["vdd"], vdd_tie, tails["vdd"], vdd_y, source_tie])]
-longest = 0.0
-for net, x, heights in straps:
+# Straps on metal3, each joining the buses and ties of its net at the heights listed and reaching
+# on to the heights in its last list without a via. x and out are apart by the width of Cc, with a
+# device vss strap between x and the plates; zgate comes down the right edge beside the rings.
+shield_x = cap_right + 2.2
+zgate_x = ring_right - 1.0
+straps = [("tail1", -100.0, [tails["tail1"], tail1_tie, inputs["tail1"]], []),
+          ("tail2", -98.0, [tails["tail2"], returns["tail2"], tail2_tie], []),
+          ("vdd", -20.0, [loads["vdd"], vdd_tie, tails["vdd"]], []),
+          ("ibias", 20.0, [loads["ibias"], tails["ibias"]], []),
+          ("mirror", -60.0, [inputs["mirror"], returns["mirror"], mirrors["mirror"]], []),
+          ("x", drive_gate, [inputs["x"], returns["x"], mirrors["x"], yt + 0.35], []),
+          ("msrc", res_head + 1.2, [mirrors["msrc"], res_bottoms["msrc"] + 2.5], []),
+          ("xsrc", res_head + 2.7, [mirrors["xsrc"], res_bottoms["xsrc"] + 2.5], []),
+          ("out", out_x, [loads["out"]], [out_landing]),
+          ("zgate", zgate_x, [loads["zgate"], zgate_y], []),
+          ("vss", shield_x, [vss_y], [cap_top + 1.2])]
+extensions = {}
+for net, x, heights, reach in straps:
     for y in heights:
         y = snap(y, 0.005)
         if (net, y) in buses:
             span = buses[(net, y)]
-            longest = max(longest, span[0] - x, x - span[1])
+            extensions[net] = max(extensions.get(net, 0.0), span[0] - x, x - span[1])
             span[0], span[1] = min(span[0], x), max(span[1], x)
         else:
             assert any(abs(y - level) < 0.01 and x1 < x < x2 for level, x1, x2 in ties[net]), (net, y)
             via1(x, y)
             box("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         via2(x, y)
-    box("Metal3", x - STRAP / 2, min(heights) - 0.3, x + STRAP / 2, max(heights) + 0.3)
+    box("Metal3", x - STRAP / 2, min(heights + reach) - 0.3, x + STRAP / 2, max(heights + reach) + 0.3)
 for (net, y), (x1, x2) in buses.items():
     box("Metal2", x1 - 0.3, y - BUS / 2, x2 + 0.3, y + BUS / 2)
-print(f"longest bus extension to a strap {longest:.1f} um")
+print("bus extensions to a strap over 1 um:", ", ".join(f"{net} {length:.1f} um" for net, length in extensions.items() if length > 1.0))
 
 # ports
 for net, y in (("vdd", loads["vdd"]), ("ibias", loads["ibias"]), ("itest", loads["itest"]),
                ("inp", inputs["inp"]), ("fbp", inputs["fbp"]), ("inn", returns["inn"]),
-               ("fbn", returns["fbn"]), ("out", out_y)):
+               ("fbn", returns["fbn"]), ("out", loads["out"])):
     x1, _ = buses[(net, snap(y, 0.005))]
     label(net, x1, y)
-label("vss", ring_left - RING / 2, (ring_top + ring_bottom) / 2, "Metal1")
+label("vss", pin_x, pin_y)
 
 # centroids of the matched devices
 names = {"Xtail1": ("ibias", "tail1"), "Xtail2": ("ibias", "tail2"), "Xmaster": ("ibias", "ibias"),
