@@ -68,9 +68,11 @@ The drawn blocks pass their own configurations alone (each SIGNOFF PASS):
 
 | Block | Area | Wiring capacitance | Row on the extracted block | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| DDA (doc/layout_dda.png) | 42,888 um2 (348.5 x 123.0 um) | 2,143 fF | stability, dda_loop at codes 15 and 0 | 87.1 deg | 89.6 deg | 84.3 deg |
+| DDA (doc/layout_dda.png) | 41,429 um2 (310.6 x 133.4 um) | 2,342 fF | stability, dda_loop at codes 15 and 0 | 79.0 deg | 78.9 deg | 80.5 deg |
 | Current DAC (doc/layout_idac.png) | 23,759 um2 (163.7 x 145.2 um) | 2,350 fF | test_bias_ratio, idac_ratio into the DDA master diode | 1.12% | 1.17% | 1.30% |
 | Switch supply (doc/layout_vsw.png) | 33,045 um2 (213.3 x 154.9 um) | 3,088 fF | function, vsw_filter attenuation at 1 kHz, loaded by the level shifters and the feedback network | 24.3 dB | 27.3 dB | 20.0 dB |
+
+The DDA row is from `signoff run -j 2 signoff/dda.toml` on commit f7bc31e (SIGNOFF PASS), the DDA redrawn with its mirror's source degeneration. The other rows, and every figure of the results table above, come from the run below, which had the earlier DDA without degeneration, and were not run again with it.
 
 Run: `.ci/run` (`make test`) on a clean clone of commit 3757216 ("Datasheet test names the switch supply among the extracted blocks"), with shared/ beside it and an empty HOME, 2026-12-23. It took 35 min 35 s on 8 cores, of which the astmic configuration's testbenches took 27 min and its four planted faults 6.5 min. Its slowest testbench was system at slow_cold (1,401 s, against 523 s and 554 s at the other corners), and the model testbench took about 175 s a corner. That testbench's first 12 ms (the power-up and the top-code tone), run alone at slow_cold, took 254 s at commit 6453ed7 and about 750 s at commit 3757216, so about half of the rise over the earlier 17 min comes from that part of the run with the switch supply added, and the rest from the 22 ms of steps added after the tone. Every operating point was a true DC solution (no transient-fallback note), the five planted faults (four in astmic, one in dda) were caught, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml, signoff/idac.toml and signoff/vsw.toml. "not run" means that the row runs at one corner only, or once for the logic, the flow and the antenna deck. The crossings of the operating ranges are recorded in doc/crossings.md (at commit b18edf9, before the switch supply), and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md (at commit a839ad2, not run again with the switch supply).
 

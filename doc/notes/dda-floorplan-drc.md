@@ -17,3 +17,5 @@ The ThickGateOx box was the cell's bounding box, which ends at the ring's pSD, 0
 
 ## Fix
 The ThickGateOx box is the bounding box grown by 0.3 um. Each PMOS row gets one pSD box over its whole length, and the gap between the rings is filled with pSD. The contact count keeps 0.07 um of Activ at each end. The zgate via is centred on the Xnulltop drain strip. The script prints the centroids instead of asserting them, and the spacing solver of the split rows keeps its own assertion. DRC then gave no errors, LVS matched, and the fault was caught by LVS.
+
+In the drawing that followed, only the tail row is still split, and Xnullsource moved into the load row's well, so it has no tie of its own. The planted fault now changes the gate of one finger in the quad's single diffusion (design note on the drawn DDA).

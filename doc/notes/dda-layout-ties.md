@@ -19,3 +19,6 @@ Every row now carries a tie strip along its gate side, 1.3 um from the tallest d
 
 ## A short through a tie riser
 When the NMOS mirror was redrawn finger by finger, `signoff run signoff/dda.toml --only lvs` failed with mirror shorted to vss (5 NMOS in the layout against 6 in the schematic, 15 nets against 16). A tie contact that fell within 0.8 um of a gate stub was moved 1 um to the right, which put it onto the stub when it had been on the stub's left. A contact near a stub is now moved to 1 um from the stub on its own side, and LVS matched again.
+
+## Ties in the current drawing
+The rows are now packed between the guard rings, so no NMOS row has a tie strip of its own. The mirror's far edge lies 1.3 um from the second ring's top side, and the stage's gate bar 18 um above its bottom side (LU.b allows 20 um). Each n-well has one contacted tie strip along the gate side of its rows, with a contact every 0.36 um. The rings reach the vss pin on their own, apart from the devices' vss (design note on the drawn DDA).
