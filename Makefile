@@ -112,7 +112,7 @@ noise_record: all $(MODEL_FITS)
 	$(PYTHON) -m measure.records noise --document doc/model_noise.md
 
 # input noise by device group at typical, outside CI; the noise testbench's own run gives the totals it must close on
-# The split runs the schematic, because the drawn DDA predates the mirror's degeneration.
+# The split runs the schematic, because extraction renumbers the devices that the groups are named by.
 NOISE_RUN := build/signoff/astmic.sim.noise/spec/noise/typical
 SPLIT_RUN := build/signoff/noise_split.sim.noise_split/spec/noise_split/typical
 noise_split: build/sequencer.spice

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for DR1 to DR10. DR11 to DR19 come from reading the first cut and a revised plan, two of them (DR11 and DR12) from diagnosis runs on copies of the design. DR20 and DR21 are the project's own entries from the same reading. DR22 to DR29 come from reading the signed-off design, with small runs on copies of it where a figure was needed (DR26 and DR28), and from the kit's antenna deck on its layout (DR24). DR35 to DR37 and DR41 to DR44 come from reading the repaired design, with runs on copies of the supply rejection testbench (DR35 to DR37), the drawn blocks' geometry and the kit's decks (DR41 and DR42), and the system testbench's figures (DR43), and DR44 from reading the switch supply's plan by arithmetic. Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
+The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for DR1 to DR10. DR11 to DR19 come from reading the first cut and a revised plan, two of them (DR11 and DR12) from diagnosis runs on copies of the design. DR20 and DR21 are the project's own entries from the same reading. DR22 to DR29 come from reading the signed-off design, with small runs on copies of it where a figure was needed (DR26 and DR28), and from the kit's antenna deck on its layout (DR24). DR35 to DR37 and DR41 to DR44 come from reading the repaired design, with runs on copies of the supply rejection testbench (DR35 to DR37), the drawn blocks' geometry and the kit's decks (DR41 and DR42), and the system testbench's figures (DR43), and DR44 from reading the switch supply's plan by arithmetic. DR38 to DR40 come from the drawn DDA's geometry and extraction in the same reading, and DR49 from a split of the input noise by device on copies of the noise testbench. Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +173,21 @@ The plan was read against the specification before design work, and concrete cas
      - A testbench could read a dead core as its operating point.
      - Only the switch drivers sit on vsw, and every psrr operating point must show vsw within 150 mV of vdd.
      - Project row ``vsw_drop`` (150 mV, every corner) from testbench ``psrr``: 0.12 mV, 0 mV and 22.7 mV in the clean-clone CI run named in the README. Testbench ``system`` prints vsw's mean drop over the top-code window after power-up (``vsw_drop_top_mv``, 147 mV at typical at commit f6b93a8, while vsw still charges).
+   * - DR38
+     - Drawn DDA. The p+ guard rings were also the block's only vss wiring. The mirror, drive and nulling sources ran into the ring's 0.4 um Metal1, so the mirror sources sat 1.06 mV and the drive 1.46 mV above the pin, and each uA that the quad's ring collected lifted them by a further 38 uV and 21 uV.
+     - The substrate current that the rings divert returned through the second stage's ground.
+     - Device vss (a Metal2 bus under the second stage, the resistors' bar and frame, and a Metal3 strap) and the rings' Metal1 meet only in the vss pin's piece.
+     - signoff/dda.toml (DRC, LVS and stability at the three corners, SIGNOFF PASS at commit f7bc31e). The design note on the drawn DDA gives the connectivity probe with the pin's vias removed, which puts the rings and the device vss on two nets.
+   * - DR39
+     - Drawn DDA. The load and bias row had no dummies at its outer ends, the master owned both end fingers of the bias block, and every dummy was a separate PCell 0.5 um away.
+     - A systematic master-to-replica error in the bias readout, whose budget holds 1%.
+     - Every matched row ends in a dummy finger in its own diffusion, apart from the mirror, whose two source nets split it into diffusions with a dummy at each outer end. Master and replica take eight fingers of 12.5 um each in the order a b b a b a a b, with one centroid, so each ends at one side beside a dummy.
+     - signoff/dda.toml (LVS) at commit f7bc31e; row ``bias_ratio_mismatch`` and row ``test_bias_ratio`` in the clean-clone CI run named in the README.
+   * - DR40
+     - Drawn DDA. out's Metal2 bus ran across the master and replica block and its Metal3 strap 1.88 um from x for 75 um. Extracted, out coupled 37.6 fF to ibias, 6.1 fF to mirror and 5.1 fF to x.
+     - Risk for stability and distortion at code 0, where the bias line's pole sits near the loop's crossover.
+     - out's bus lies outside the load row over no gate, ends 11 um short of the bias block and runs down the left edge to Cc, and x comes down beside Cc's right edge with the device vss strap between them. Extracted, out to ibias is 20.4 fF, of which 17.1 fF lies inside Xload itself, out to x 2.7 fF and out to mirror 1.2 fF.
+     - Testbench ``dda_loop`` at codes 15 and 0 on the drawn DDA (signoff/dda.toml, SIGNOFF PASS at commit f7bc31e), with the coupling table in the design note on the drawn DDA.
    * - DR41
      - Drawn current DAC. The bus order put iref, the gate of all 209 units, beside the switched drain d0 for about 137 um (15.6 fF) and ibias beside d14 (27.6 fF).
      - A code step kicks iref and every unit with it, hidden only by the slow gate edges.

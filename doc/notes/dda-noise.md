@@ -43,7 +43,7 @@ Shares of the input noise power at code 0, 20 Hz to 329 Hz:
 | Rest of the circuit | 0.00 | 0.00 | 0.00 | 0.00 | 0.000 | 0.000 |
 | All | 49.27 | 50.73 | 63.61 | 36.39 | 17.751 | 13.263 |
 
-The split without degeneration gives the figures of the section "Review of the DDA's noise" of the design review of the first architecture (mirror 44.6% with 35.5 points of flicker, quad 31.6%, RS 20.9%, RF 2.3%, source 0.6%). The degeneration takes 11.0 uV2 from the mirror at code 15 and adds 1.2 uV2 of its own, of which 0.57 uV2 is the resistors' flicker. At code 0 the mirror keeps 2.97 uV2, most of it flicker, because the degeneration is weaker at the bottom code's lower current. Every other group moves by less than 0.01%.
+The split without degeneration gives the figures of the design review's section "Review of the DDA's noise" (mirror 44.6% with 35.5 points of flicker, quad 31.6%, RS 20.9%, RF 2.3%, source 0.6%). The degeneration takes 11.0 uV2 from the mirror at code 15 and adds 1.2 uV2 of its own, of which 0.57 uV2 is the resistors' flicker. At code 0 the mirror keeps 2.97 uV2, most of it flicker, because the degeneration is weaker at the bottom code's lower current. Every other group moves by less than 0.01%.
 
 Closure: in each of the four runs the groups add up to the split's own total to within 1e-9 ppm of power, and the split's total equals the noise testbench's figure of the same code and band to the six digits that the noise testbench prints (5.0773 and 4.2132 uVrms before, 3.9888 and 3.6418 uVrms after). The split fails when a generator has a name it does not know as white or flicker, when a device's generators do not add up to that device's total, or when the groups miss the total by more than 1 ppm.
 
