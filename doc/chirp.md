@@ -10,13 +10,13 @@ The current fraction is the mean vdd current over the run, the reference current
 |---|---|---|---|---|---|---|
 | typical | 1 | 3831 | 0.310 | 2.28 | 3.35 | 3965 |
 | typical | 2 | 3831 | 0.482 | 1.06 | 3.35 | 3965 |
-| slow_cold | 1 | 2547 | 0.411 | 2.69 | 5.49 | 3965 |
-| slow_cold | 2 | 2547 | 0.583 | 1.46 | 5.49 | 3965 |
-| fast_hot | 1 | 6261 | 0.203 | 1.95 | 3.14 | 3828 |
-| fast_hot | 2 | 6261 | 0.359 | 0.79 | 1.65 | 3965 |
+| slow_cold | 1 | 2547 | 0.411 | 2.69 | 5.48 | 3965 |
+| slow_cold | 2 | 2547 | 0.583 | 1.46 | 5.48 | 3965 |
+| fast_hot | 1 | 6261 | 0.203 | 1.95 | 3.15 | 3828 |
+| fast_hot | 2 | 6261 | 0.359 | 0.79 | 1.66 | 3965 |
 
 ![Tone, code and vdd current against time at the typical corner](chirp.png)
 
 ## Run
 
-Made on 2026-12-23 from commit a839ad2 by `make chirp`, with the model fitted at commit a839ad2 at every corner.
+Made on 2026-12-24 from commit 54bf63b by `make chirp`, with the model fitted at commit 54bf63b at every corner.
