@@ -62,7 +62,7 @@ Each option is a change of circuits/dda.sp alone in a copy of the tree, run thro
 The longer mirror leaves 4.72 uV2 of mirror noise at code 15, against 0.46 uV2 with the degeneration. Half the resistance leaves 1.25 uV2 in the mirror and adds 1.64 uV2 in the resistors. One and a half times the resistance gains only 1.6% of noise voltage at code 15, costs 1.9 deg of margin at slow_cold, and drops a further 0.125 V at the top code. The narrow resistor of the same value shows the resistor's own flicker: the pair gives 61.4 uV2 at code 15 (80% of the input noise power, nearly all of it flicker), so the degeneration must keep its area.
 
 ## Runs
-Every figure comes from the schematic netlists at the typical corner (the stability figures at slow_cold), with every operating point a DC solution. The schematic is used because the drawn DDA has no degeneration yet.
+Every figure comes from the schematic netlists at the typical corner (the stability figures at slow_cold), with every operating point a DC solution. The split runs the schematic because the extraction renumbers the devices by which the groups are named. These runs were made before the DDA was redrawn, which changed the finger counts of the bias block, the load and the mirror at the same widths and lengths. doc/noise_split.md holds the split of the drawn design's schematic (commit 9280d84), which differs from the tables above by at most 0.01 points.
 
 - Split after the change: `make noise_split` at commit 10f9765, which runs `signoff sim signoff/astmic.toml noise --corner typical --schematic`, then `signoff sim benches/noise_split.toml noise_split --corner typical --schematic`, then `python3 -m measure.noise_split` on the run folder with `--noise-run` and `--document`.
 - Split before the change: the same two signoff commands in a copy of the tree at commit 10f9765 with circuits/dda.sp from commit 01360f2.
