@@ -12,7 +12,7 @@ from . import noise
 from .benches import own_bandwidth
 from .model_bench import tree_commit
 from .records import changed_files
-from .waves import MeasurementError, figure, read_table
+from .waves import MeasurementError, figure, printed_figures, read_table
 
 CODES = (0, 15)
 TOP = 15
@@ -214,26 +214,9 @@ def figures(results):
     return lines
 
 
-def bench_figures(folder):
-    """'name = number' lines that a testbench's post script printed in its run folder."""
-    path = Path(folder) / "post.log"
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no post log of the noise testbench")
-    values = {}
-    for line in path.read_text().splitlines():
-        if match := re.fullmatch(r"\s*(\w+) = (\S+)\s*", line):
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise MeasurementError(f"{path}: unreadable figure line {line!r}") from None
-        elif line.strip():
-            raise MeasurementError(f"{path}: unreadable line {line!r}")
-    return values
-
-
 def bench_totals(folder):
     """The noise testbench's readings that the split must close on, in Vrms by code."""
-    values = bench_figures(folder)
+    values = printed_figures(folder)
     names = {TOP: "noise_uvrms", 0: "noise_own_band_uvrms_code0"}
     if missing := [name for name in names.values() if name not in values]:
         raise MeasurementError(f"{folder}: the noise testbench printed no {', '.join(missing)}")

@@ -1,6 +1,7 @@
 """Reading the tables that ngspice writes with wrdata (wr_singlescale and wr_vecnames set)."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -53,3 +54,19 @@ def figure(name, value):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     return f"{name} = {value:.6g}"
+
+
+def printed_figures(folder):
+    """{name: value} of the 'name = number' lines that a testbench's readout printed (post.log in its run folder)."""
+    path = Path(folder) / "post.log"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file; give the run folder of a testbench with a readout")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"{path}: {match[1]} has the value '{match[2]}', not a number") from None
+    return figures

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import loop  # noqa: E402
 from measure.benches import rejection  # noqa: E402
-from measure.waves import MeasurementError, column, read_table  # noqa: E402
+from measure.waves import MeasurementError, column, printed_figures, read_table  # noqa: E402
 
 SCRIPT = "scripts/datasheet.py"
 CODES = range(16)
@@ -268,22 +268,6 @@ CLICK_BUDGET_MV = 10.0
 STEPS = (("0to15", "code 0 to 15"), ("15to0", "code 15 to 0"), ("14to15", "code 14 to 15"))
 
 
-def bench_figures(folder):
-    """{name: value} of the figures that a testbench's readout printed (post.log in its run folder)."""
-    path = Path(folder) / "post.log"
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file; give the folder of a sign-off build")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise DatasheetError(f"{path}: {match[1]} has the value '{match[2]}', not a number") from None
-    return figures
-
-
 def bench_value(figures, name, bench, corner):
     if name not in figures:
         raise DatasheetError(f"the {bench} testbench printed no {name} at {corner}")
@@ -518,8 +502,8 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
               "at the corner's temperature over the same band, and the figure of merit is DR + 10 log10(4 kHz / P).", ""]
     merit_rows = []
     for corner in sheet.corners:
-        noise_run = bench_figures(corner_folder(build, "noise", corner))
-        system_run = bench_figures(corner_folder(build, "system", corner))
+        noise_run = printed_figures(corner_folder(build, "noise", corner))
+        system_run = printed_figures(corner_folder(build, "system", corner))
         noise_uv, range_db = (bench_value(noise_run, name, "noise", corner) for name in ("noise_uvrms", "dynamic_range_db"))
         current_ua, power_uw = (bench_value(system_run, name, "system", corner) for name in ("top_current_ua", "power_uw"))
         merit_rows.append([corner, f"{noise_uv:.2f}", f"{range_db:.1f}", f"{current_ua:.1f}", f"{power_uw:.1f}",
@@ -565,7 +549,7 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
     lines += ["", f"Run: {run}.", ""]
 
     # code steps
-    steps = {corner: bench_figures(corner_folder(build, "system", corner)) for corner in sheet.corners}
+    steps = {corner: printed_figures(corner_folder(build, "system", corner)) for corner in sheet.corners}
     lines += ["## Code steps", "",
               "The system testbench steps the code with the tone stopped. The click is out through a 20 kHz second-order "
               "low-pass (the audio band that the next stage keeps), its peak distance from the settled level within 0.5 ms of "

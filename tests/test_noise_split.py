@@ -178,7 +178,7 @@ def test_no_device_spectra_fails(tmp_path):
 
 def test_garbled_bench_log_fails(tmp_path):
     (tmp_path / "post.log").write_text("noise_uvrms = 3.99\nnoise_own_band_uvrms_code0 = abc\n")
-    with pytest.raises(MeasurementError, match="unreadable figure line"):
+    with pytest.raises(MeasurementError, match="has the value 'abc', not a number"):
         noise_split.bench_totals(tmp_path)
     (tmp_path / "post.log").write_text("noise_uvrms = 3.99\n")
     with pytest.raises(MeasurementError, match="noise_own_band_uvrms_code0"):
