@@ -13,9 +13,9 @@ Vvdl vdl 0 pwl(0 0 60u 0 80u {vdl})
 Vvcm vcm 0 pwl(0 0 50u {vdd/2})
 Iref vdd iref 0.25u
 
-* time grids only, connected to nothing else: a time point at least every 0.1 us from 50 us
-* to 130 us (vdl ramp and reset) and over 4 us around each code step
-Vgrid grid 0 pulse(0 1 50u 0.1u 0.1u 0.1u 0.4u 200)
+* time grids only, connected to nothing else: a time point at least every 0.1 us from 0 to
+* 130 us (supply ramps and reset) and over 4 us around each code step
+Vgrid grid 0 pulse(0 1 0 0.1u 0.1u 0.1u 0.4u 325)
 Rgrid grid 0 1g
 Vgrid_e1 grid_e1 0 pulse(0 1 0.098m 0.1u 0.1u 0.1u 0.4u 10)
 Rgrid_e1 grid_e1 0 1g
