@@ -208,5 +208,10 @@ The plan was read against the specification before design work, and concrete cas
      - Blocks the filter's row at fast_hot.
      - The filter is sized at fast_hot: 18.7 Mohm and 136 pF at typical, 12.2 Mohm and RC 1.65 ms at fast_hot.
      - signoff/vsw.toml, testbench ``vsw_filter`` on the drawn filter at every corner.
+   * - DR49
+     - Typical, code 15. The NMOS mirror load was 44.5% of the input noise power (35.4 points of it flicker), the quad 31.6%, RS 21.0%, RF 2.3% and the source 0.6%, because the mirror's gm was 1.66 times the quad's and the kit's NMOS flicker falls only as 1/f. Noise 5.07 uVrms, NEF 20.2, figure of merit 158.5 dB.
+     - No row failed, but the noise budget's DDA flicker had never been split, and the figure-of-merit goal needs it.
+     - Each mirror device has a 25 kohm rhigh source resistor (5 um by 90.5 um, wide and long for its own flicker), drawn as a matched pair between two dummies beside the mirror. The split after the change puts 2.9% of the power in the mirror devices and 7.4% in the resistors.
+     - Row ``noise_top`` at every corner (3.99, 3.88 and 4.20 uVrms), project row ``noise_budget`` (3.99 uVrms against 4.3 uVrms at typical), the goal ``fom_power_ratio`` (160.6 dB at typical), and the stability, thd, offset and gain rows in the clean-clone CI run named in the README. doc/noise_split.md (make noise_split) and the design note on the DDA's noise give the split by device before and after.
 
 Budgets recomputed with no fault: power, noise, offset, current-DAC quantisation, leakage at 85 C, settling, level-shifter drive at vdl 1.08 V and vdd 3.6 V, headroom at 3.0 V, and CI time.

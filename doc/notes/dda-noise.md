@@ -12,6 +12,8 @@ The NMOS mirror load of the DDA (Xmirror and Xmirrorout, 150 um by 10 um) has an
 
 At code 15 the input quad is now the largest part of the input noise, and at code 0 the RS string is.
 
+On the drawn and extracted DDA, the clean-clone CI run of commit 7b77848 reads noise_top at 3.99, 3.88 and 4.20 uVrms at typical, slow_cold and fast_hot, noise_flatness at 0.67, 1.17 and 0.37 dB, and the figure of merit at 160.6 dB at typical (141 uW). The loop's phase margin is 79.0, 78.9 and 80.5 deg, against 87.1, 89.6 and 84.3 deg before the change.
+
 ## Split by device
 The split is made by the noise_split testbench and measure/noise_split.py (make noise_split, which writes doc/noise_split.md for the current circuit). The testbench runs the circuit of the noise testbench at codes 0 and 15 and keeps the spectrum of every noise generator (the summary argument of ngspice's noise command). Each generator's output spectrum is referred to the input through onoise over inoise at every frequency and integrated by the noise testbench's own rule. Code 15 is integrated from 20 Hz to 4 kHz, and code 0 from 20 Hz to its own -3 dB frequency (329.3 Hz in both circuits).
 
