@@ -8,7 +8,6 @@ from measure import benches, noise_split
 from measure.waves import MeasurementError
 from helpers import write_raw, write_table
 
-CASES = Path(__file__).parent / "cases"
 FREQUENCY = np.logspace(1, math.log10(20e3), 133)
 GAIN = 10 / np.abs(1 + 1j * FREQUENCY / 50e3)
 WHITE_BAND = 4000.0 - 20.0
@@ -131,9 +130,30 @@ def test_missing_raw_file_fails(tmp_path):
         noise_split.code_split(tmp_path, 15)
 
 
-def test_ascii_raw_fails():
+ASCII_RAW = """Title: * noise_split written in ascii
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+01
+\t1.0e-08
+\t1.0e-07
+
+ 1\t2.0e+04
+\t1.0e-08
+\t1.0e-07
+"""
+
+
+def test_ascii_raw_fails(tmp_path):
+    (tmp_path / "noise_15.raw").write_text(ASCII_RAW)
     with pytest.raises(MeasurementError, match="no binary section"):
-        noise_split.read_raw(CASES / "noise_split_ascii.raw")
+        noise_split.read_raw(tmp_path / "noise_15.raw")
 
 
 def test_truncated_raw_fails(tmp_path):
