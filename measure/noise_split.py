@@ -266,7 +266,7 @@ def document(results, bench, command):
               "|---|---|---|---|---|---|"]
     for result in results:
         code, total = result["code"], result["total"]
-        summed = sum(sum(kinds.values()) for kinds in result["powers"].values())
+        summed = total * (1 + result["closure"])
         difference = 100 * (total ** 0.5 / bench[code] - 1)
         lines.append(f"| {code} | {summed ** 0.5 * 1e6:.4f} | {total ** 0.5 * 1e6:.4f} | {result['closure'] * 1e6:+.3f} | "
                      f"{bench[code] * 1e6:.4f} | {difference:+.4f} |")
