@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for DR1 to DR10. DR11 to DR19 come from reading the first cut and a revised plan, two of them (DR11 and DR12) from diagnosis runs on copies of the design. DR20 and DR21 are the project's own entries from the same reading. DR22 to DR29 come from reading the signed-off design, with small runs on copies of it where a figure was needed (DR26 and DR28), and from the kit's antenna deck on its layout (DR24). DR35 to DR37 and DR41 to DR44 come from reading the repaired design, with runs on copies of the supply rejection testbench (DR35 to DR37), the drawn blocks' geometry and the kit's decks (DR41 and DR42), and the system testbench's figures (DR43), and DR44 from reading the switch supply's plan by arithmetic. DR38 to DR40 come from the drawn DDA's geometry and extraction in the same reading, and DR49 from a split of the input noise by device on copies of the noise testbench. Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
+The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for DR1 to DR10. DR11 to DR19 come from reading the first cut and a revised plan, two of them (DR11 and DR12) from diagnosis runs on copies of the design. DR20 and DR21 are the project's own entries from the same reading. DR22 to DR29 come from reading the signed-off design, with small runs on copies of it where a figure was needed (DR26 and DR28), and from the kit's antenna deck on its layout (DR24). DR35 to DR37 and DR41 to DR44 come from reading the repaired design, with runs on copies of the supply rejection testbench (DR35 to DR37), the drawn blocks' geometry and the kit's decks (DR41 and DR42), and the system testbench's figures (DR43), and DR44 from reading the switch supply's plan by arithmetic. DR38 to DR40 come from the drawn DDA's geometry and extraction in the same reading, and DR49 from a split of the input noise by device on copies of the noise testbench. DR50 is the project's own, from reading the user documents against the testbenches. Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
 
 .. list-table::
    :header-rows: 1
@@ -213,5 +213,10 @@ The plan was read against the specification before design work, and concrete cas
      - No row failed, but the noise budget's DDA flicker had never been split, and the figure-of-merit goal needs it.
      - Each mirror device has a 25 kohm rhigh source resistor (5 um by 90.5 um, wide and long for its own flicker), drawn as a matched pair between two dummies beside the mirror. The split after the change puts 2.9% of the power in the mirror devices and 7.4% in the resistors.
      - Row ``noise_top`` at every corner (3.99, 3.88 and 4.20 uVrms), project row ``noise_budget`` (3.99 uVrms against 4.3 uVrms at typical), the goal ``fom_power_ratio`` (160.6 dB at typical), and the stability, thd, offset and gain rows in the clean-clone CI run named in the README. doc/noise_split.md (make noise_split) and the design note on the DDA's noise give the split by device before and after.
+   * - DR50
+     - Datasheet. The vdl supply columns left out the sequencer's leakage, and nothing said that inp needs a DC path to vcm.
+     - Misleads a chip team.
+     - Columns headed as the level shifters'; inp's DC bias stated.
+     - Datasheet, README pin table.
 
 Budgets recomputed with no fault: power, noise, offset, current-DAC quantisation, leakage at 85 C, settling, level-shifter drive at vdl 1.08 V and vdd 3.6 V, headroom at 3.0 V, and CI time.

@@ -418,7 +418,7 @@ vcm is the signal's reference. A ripple on vcm reaches out about 9 times larger 
 
 ### Normal operation
 
-The microphone drives inp, and inn is tied to vcm in single-ended use. The output drives the sampling capacitor of the next stage. With test_en low the test pin is pulled to vss through a weak NMOS stack, so the pad never floats.
+The microphone drives inp, and inn is tied to vcm in single-ended use. inp has no DC path inside the IP. The source must hold it at vcm, DC-coupled and returned to vcm as in every testbench. An AC-coupled microphone needs a bias path from inp to vcm outside the IP, which the figures do not include. The output drives the sampling capacitor of the next stage. With test_en low the test pin is pulled to vss through a weak NMOS stack, so the pad never floats.
 
 ## Pins
 
@@ -428,7 +428,7 @@ The microphone drives inp, and inn is tied to vcm in single-ended use. The outpu
 | vdl | 1.08 V to 1.32 V | Logic supply |
 | iref | vdd | Reference current, 0.25 uA into an NMOS diode |
 | vcm | vdd | Common-mode reference at vdd/2 |
-| inp, inn | vdd | Microphone input and its return |
+| inp, inn | vdd | Microphone input and its return, both at vcm in DC |
 | out | vdd | Output, for a 5 pF sampling load |
 | test | vdd | Test pin, 10 pF of pad and tester |
 | code0 to code14 | vdl | Bandwidth code, any 15-bit word (its ones count is used) |
@@ -523,11 +523,13 @@ def write_sheet(build, run, config, output, supply_build=None, supply_run=None):
                 supplies[corner], origins[corner] = found, name
                 break
     lines += ["## Supply current", "",
-              "The currents are those of each code's operating point in the gain testbench. The vdd current includes IREF.", ""]
+              "The currents are those of each code's operating point in the gain testbench, which drives the level-shifter "
+              "inputs directly. The vdd current includes IREF. The vdl columns are the level-shifter inputs alone: the "
+              "sequencer's leakage, which draws most of the vdl pin's current, is not included.", ""]
     present = [corner for corner in sheet.corners if corner in supplies]
     lacking = [corner for corner in sheet.corners if corner not in supplies]
     if present:
-        header = ["k", *(f"vdd {corner} (uA)" for corner in present), *(f"vdl {corner} (pA)" for corner in present)]
+        header = ["k", *(f"vdd {corner} (uA)" for corner in present), *(f"level-shifter vdl {corner} (pA)" for corner in present)]
         lines += table(header, [[str(code), *(f"{supplies[corner][0][code] * 1e6:.3f}" for corner in present),
                                  *(f"{supplies[corner][1][code] * 1e12:.3g}" for corner in present)] for code in CODES])
         lines.append("")

@@ -88,7 +88,7 @@ Run: `.ci/run` (`make test`) on a clean clone of commit 7b77848 ("System testben
 | vdl | 1.08 V to 1.32 V | Logic supply |
 | iref | vdd | Reference current, 0.25 uA into an NMOS diode |
 | vcm | vdd | Common-mode reference at vdd/2 |
-| inp, inn | vdd | Microphone input and its return (inn on vcm in single-ended use) |
+| inp, inn | vdd | Microphone input and its return, both at vcm in DC |
 | out | vdd | Output, for a 5 pF sampling load |
 | test | vdd | Test pin, 10 pF of pad and tester |
 | code0 to code14 | vdl | Bandwidth code, any 15-bit word (its ones count is used) |

@@ -28,7 +28,7 @@ vcm is the signal's reference. A ripple on vcm reaches out about 9 times larger 
 
 ### Normal operation
 
-The microphone drives inp, and inn is tied to vcm in single-ended use. The output drives the sampling capacitor of the next stage. With test_en low the test pin is pulled to vss through a weak NMOS stack, so the pad never floats.
+The microphone drives inp, and inn is tied to vcm in single-ended use. inp has no DC path inside the IP. The source must hold it at vcm, DC-coupled and returned to vcm as in every testbench. An AC-coupled microphone needs a bias path from inp to vcm outside the IP, which the figures do not include. The output drives the sampling capacitor of the next stage. With test_en low the test pin is pulled to vss through a weak NMOS stack, so the pad never floats.
 
 ## Pins
 
@@ -38,7 +38,7 @@ The microphone drives inp, and inn is tied to vcm in single-ended use. The outpu
 | vdl | 1.08 V to 1.32 V | Logic supply |
 | iref | vdd | Reference current, 0.25 uA into an NMOS diode |
 | vcm | vdd | Common-mode reference at vdd/2 |
-| inp, inn | vdd | Microphone input and its return |
+| inp, inn | vdd | Microphone input and its return, both at vcm in DC |
 | out | vdd | Output, for a 5 pF sampling load |
 | test | vdd | Test pin, 10 pF of pad and tester |
 | code0 to code14 | vdl | Bandwidth code, any 15-bit word (its ones count is used) |
@@ -154,9 +154,9 @@ Run: the clean-clone CI run of commit 7b77848 (".ci/run", 2026-12-24).
 
 ## Supply current
 
-The currents are those of each code's operating point in the gain testbench. The vdd current includes IREF.
+The currents are those of each code's operating point in the gain testbench, which drives the level-shifter inputs directly. The vdd current includes IREF. The vdl columns are the level-shifter inputs alone: the sequencer's leakage, which draws most of the vdl pin's current, is not included.
 
-| k | vdd typical (uA) | vdd slow_cold (uA) | vdd fast_hot (uA) | vdl typical (pA) | vdl slow_cold (pA) | vdl fast_hot (pA) |
+| k | vdd typical (uA) | vdd slow_cold (uA) | vdd fast_hot (uA) | level-shifter vdl typical (pA) | level-shifter vdl slow_cold (pA) | level-shifter vdl fast_hot (pA) |
 |---|---|---|---|---|---|---|
 | 0 | 3.794 | 3.779 | 3.830 | 0.381 | 0.0194 | 125 |
 | 1 | 4.456 | 4.440 | 4.494 | 0.437 | 0.0194 | 138 |
