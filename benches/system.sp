@@ -1,7 +1,7 @@
 * system: the whole circuit from a supply ramp, a 200 Hz tone through code steps, then the steps again in silence
 .include ../circuits/astmic.sp
-* Tighter node and current tolerances, time grids of 0.1 us across the vdl ramp, the reset
-* and the code steps, and 0.1 ns code edges: with other settings ngspice stops with
+* Tighter node and current tolerances, time grids across the supply ramps, the reset and
+* the code steps, and 0.1 ns code edges: with other settings ngspice stops with
 * 'timestep too small' on the logic cells (see the design notes on sequencer transients).
 .options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14
 
@@ -13,33 +13,36 @@ Vvdl vdl 0 pwl(0 0 60u 0 80u {vdl})
 Vvcm vcm 0 pwl(0 0 50u {vdd/2})
 Iref vdd iref 0.25u
 
-* time grids only, connected to nothing else: a time point at least every 0.1 us from 0 to
-* 130 us (supply ramps and reset) and over 4 us around each code step
-Vgrid grid 0 pulse(0 1 0 0.1u 0.1u 0.1u 0.4u 325)
+* time grids only, connected to nothing else: a breakpoint every 0.5 us from 0 to 130 us
+* (supply ramps and reset) and over 4 us from 2 us before each code step. ngspice starts
+* again at a tenth of the interval after each breakpoint, so its steps there are 0.05 to
+* 0.26 us, about 9 time points a microsecond. A 0.1 us grid took 44, and a 1 us one stopped at
+* slow_cold (design note on the system testbench's run time).
+Vgrid grid 0 pulse(0 1 0 0.5u 0.5u 0.5u 2u 65)
 Rgrid grid 0 1g
-Vgrid_e1 grid_e1 0 pulse(0 1 0.098m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e1 grid_e1 0 pulse(0 1 0.098m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e1 grid_e1 0 1g
-Vgrid_e2 grid_e2 0 pulse(0 1 9.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e2 grid_e2 0 pulse(0 1 9.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e2 grid_e2 0 1g
-Vgrid_e3 grid_e3 0 pulse(0 1 19.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e3 grid_e3 0 pulse(0 1 19.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e3 grid_e3 0 1g
-Vgrid_e4 grid_e4 0 pulse(0 1 24.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e4 grid_e4 0 pulse(0 1 24.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e4 grid_e4 0 1g
-Vgrid_e5 grid_e5 0 pulse(0 1 29.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e5 grid_e5 0 pulse(0 1 29.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e5 grid_e5 0 1g
-Vgrid_e6 grid_e6 0 pulse(0 1 34.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e6 grid_e6 0 pulse(0 1 34.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e6 grid_e6 0 1g
-Vgrid_e7 grid_e7 0 pulse(0 1 40.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e7 grid_e7 0 pulse(0 1 40.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e7 grid_e7 0 1g
-Vgrid_e8 grid_e8 0 pulse(0 1 46.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e8 grid_e8 0 pulse(0 1 46.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e8 grid_e8 0 1g
-Vgrid_e9 grid_e9 0 pulse(0 1 55.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e9 grid_e9 0 pulse(0 1 55.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e9 grid_e9 0 1g
-Vgrid_e10 grid_e10 0 pulse(0 1 58.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e10 grid_e10 0 pulse(0 1 58.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e10 grid_e10 0 1g
-Vgrid_e11 grid_e11 0 pulse(0 1 63.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e11 grid_e11 0 pulse(0 1 63.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e11 grid_e11 0 1g
-Vgrid_e12 grid_e12 0 pulse(0 1 65.998m 0.1u 0.1u 0.1u 0.4u 10)
+Vgrid_e12 grid_e12 0 pulse(0 1 65.998m 0.5u 0.5u 0.5u 2u 2)
 Rgrid_e12 grid_e12 0 1g
 
 * tone, source and loads

@@ -50,7 +50,7 @@ The clocked currents agree with those of the preset at every code to within 0.01
 
 The dac_mismatch testbench keeps the preset of the counter by initial conditions on its four flip-flops (Q and the slave latch node of the kit's dfrbpq cell), with the clock held low, in two 60 us runs a sample (codes 0 and 15). A clocked run takes about three minutes a sample, and the row has 20 samples.
 
-The system testbench, whose logic changes only at the supply ramp and at seven code steps, runs with vntol 1e-8 and abstol 1e-14, time grids of 0.1 us across the vdl ramp, the reset and each code step, and 0.1 ns code edges. With 2 ns edges it stopped at fast_hot at the 14-to-15 step (30 ms), also with a 1 us largest step, a 1 Tohm shunt or 100 ns edges; with 0.1 ns edges it ran its 47 ms at fast_hot in 191 s.
+The system testbench, whose logic changes only at the supply ramp and at seven code steps, runs with vntol 1e-8 and abstol 1e-14, time grids across the supply ramps, the reset and each code step (breakpoints 0.5 us apart, design note on the system testbench's run time), and 0.1 ns code edges. With 2 ns edges it stopped at fast_hot at the 14-to-15 step (30 ms), also with a 1 us largest step, a 1 Tohm shunt or 100 ns edges; with 0.1 ns edges it ran its 47 ms at fast_hot in 191 s.
 
 ## At the crossings
 With 1 fF the same testbench stopped again at the three cold crossings of the operating ranges (ss at 3.6 V, ff at 3.6 V, and ss against fast passives, all at -20 C), on clock edges at stack nodes of the sequencer's cells, while it ran at the three hot ones. A 1 Tohm rshunt on top of the 1 fF let one of the three through. A cshunt of 5 fF let all three through, and moved the ratio error at the sign-off corners by at most 0.0004%, so the testbench now carries 5 fF. The crossings record gives the runs.

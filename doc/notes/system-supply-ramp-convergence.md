@@ -17,4 +17,4 @@ With attempt 2 the testbench also ran at typical and fast_hot (function 19.983 d
 Before attempt 2 the largest step of 20 us let ngspice cross most of the vdd ramp in one or two steps, while the unpowered cells' stack nodes are held only by leakage and the PSP model's junction charge. The changed circuit moved the steps that ngspice took there, and one of them landed where the Newton iteration fails at that node for any step size. The capacitor of attempt 1 did not change that.
 
 ## Fix
-The time grid covers the whole power-up, from 0 to 130 us, which adds about 500 forced time points.
+The time grid covers the whole power-up, from 0 to 130 us. Its breakpoints are now 0.5 us apart (design note on the system testbench's run time).
