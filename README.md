@@ -54,8 +54,8 @@ Figures are from the run named under the table. The transistor rows come from th
 | gain_mismatch, the project's own (every code, 20 samples, every sample) | 19.7 dB to 20.3 dB | 19.820 to 20.134 dB | not run | not run |
 | thd_bottom_mismatch, the project's own (code 0, 100 Hz, 8 samples) | 1% | not run | 0.00032% | not run |
 | bias_ratio_mismatch, the project's own (code 0 over 15, 20 samples, mean and 3 sigma) | within 5% | -1.51% to 2.13% | not run | not run |
-| tone move on out with the tone present, code 0 to 15 and 14 to 15 (the filter's state, not a click) | none | 83.5 mV, 4.1 mV | 91.9 mV, 5.6 mV | 85.6 mV, 2.2 mV |
-| click, tone stopped, out through a 20 kHz low-pass, code 0 to 15, 15 to 0 and 14 to 15 (budget, no row) | 10 mV | 2.5, **12.7**, 0.4 mV | 2.8, 6.1, 0.5 mV | 4.7, **19.5**, 0.3 mV |
+| tone move on out with the tone present, code 0 to 15 and 14 to 15 (the filter's state, not a click) | none | 83.5 mV, 4.2 mV | 91.9 mV, 5.5 mV | 85.5 mV, 2.3 mV |
+| click, tone stopped, out through a 20 kHz low-pass, code 0 to 15, 15 to 0 and 14 to 15 (budget, no row) | 10 mV | 2.5, **12.7**, 0.4 mV | 2.8, 6.1, 0.4 mV | 4.8, **19.5**, 0.3 mV |
 | vsw droop on those steps, no row | 150 mV | 80, 57, 5 mV | 70, 49, 5 mV | 90, 67, 6 mV |
 | model_agreement (model against transistors, code 15 gain at 1 kHz) | 0.2 dB | 0.0016 dB | 0.0027 dB | 0.0010 dB |
 | model_agreement_bottom, the project's own (code 0 gain at its own fitted f(0)) | 0.2 dB | 0.0069 dB | 0.0060 dB | 0.0136 dB |
@@ -78,7 +78,7 @@ The drawn blocks pass their own configurations alone (each SIGNOFF PASS):
 
 The figures of both tables come from the run below. The datasheet gives the noise, NEF and figure of merit at every corner.
 
-Run: `.ci/run` (`make test`) on a clean clone of commit 7b77848 ("System testbench takes its 0.1 us grid over the vdd ramp as well, where it stopped at slow_cold"), with shared/ beside it and an empty HOME, 2026-12-24. It took 33 min 59 s on 8 cores, of which the astmic configuration's testbenches took 27.5 min and its four planted faults 5 min. Its slowest testbench was system at slow_cold (1,434 s, against 486 s and 475 s at the other corners). Every operating point was a true DC solution (no transient-fallback note), the five planted faults (four in astmic, one in dda) were caught, the figure-of-merit goal was met, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml, signoff/idac.toml and signoff/vsw.toml. "not run" means that the row runs at one corner only, or once for the logic, the flow and the antenna deck. The crossings of the operating ranges are recorded in doc/crossings.md (at commit b18edf9, before the switch supply and the mirror's degeneration, not run again since), and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md (at commit 54bf63b, with the degenerated and redrawn DDA).
+Run: `.ci/run` (`make test`) on a clean clone of commit 8c64530 ("System testbench breaks its time grids every 0.5 us and has a 60-minute time-out"), with shared/ beside it and an empty HOME, 2026-12-24. It took 62 min 6 s on 8 cores, of which the astmic configuration's testbenches took 44.7 min and its four planted faults 13.4 min. Its slowest testbench was system at slow_cold (1,862 s, against 799 s and 771 s at the other corners), within the 60-minute time-out that the configuration gives it (design note on the system testbench's run time). Every operating point was a true DC solution (no transient-fallback note), the five planted faults (four in astmic, one in dda) were caught, the figure-of-merit goal was met, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml, signoff/idac.toml and signoff/vsw.toml. "not run" means that the row runs at one corner only, or once for the logic, the flow and the antenna deck. The crossings of the operating ranges are recorded in doc/crossings.md (at commit b18edf9, before the switch supply and the mirror's degeneration, not run again since), and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md (at commit 54bf63b, with the degenerated and redrawn DDA).
 
 ## Pins
 

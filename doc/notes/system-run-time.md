@@ -22,3 +22,5 @@ The 0.5 us runs over the whole 69 ms give the figures of the 0.1 us testbench (t
 
 ## Fix
 The grids break every 0.5 us, over the same spans as before. ngspice's steps there are 0.05 to 0.26 us, about 9 time points a microsecond. The testbench now takes about 8,600 points in place of 14,400 at each corner. Its slow_cold run still took 1,746 s with other runs sharing the machine, so the system testbench in the sign-off configuration sets its time-out to 60 minutes in place of the 30-minute default.
+
+In the clean-clone CI run of commit 8c64530 (8 cores, 2026-12-24) the testbench took 799 s at typical, 1,862 s at slow_cold and 771 s at fast_hot, with the same figures as the runs above, and all four configurations ended SIGNOFF PASS. The slow_cold run went past the 30-minute default there.
