@@ -9,7 +9,7 @@
 Xreference iref iref vss vss sg13_hv_nmos w=3.6u l=40u ng=12 ; 12 units at 0.25 uA
 
 * array dummies
-Xdummy vss iref vss vss sg13_hv_nmos w=1.5u l=40u ng=5 ; two end rows each side and the centre row, on the shared gate
+Xdummy vss iref vss vss sg13_hv_nmos w=3.9u l=40u ng=13 ; two end rows each side, the centre row and a row each side of the four inner tie rows, on the shared gate
 
 * base segment
 Xbase ibias iref vss vss sg13_hv_nmos w=4.8u l=40u ng=16 ; 16 units, always on

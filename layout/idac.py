@@ -14,6 +14,16 @@ REFERENCE, BASE = 12, 16
 HALF = 102
 DUMMY_ROWS = 2
 PITCH = 0.64
+# A unit's active is 40.68 um long, more than twice the 20 um that LU.b allows to a substrate tie, so ties on its
+# two ends can't reach its middle. Tie rows cross the column instead: below and above it, and past these
+# offsets on both sides of the centre row, so that no part of a unit is more than 17.5 um from one. Both breaks lie
+# past offset 23 and short of 71, so the two outer members of each far triple lie beyond the same breaks, the near
+# triples lie inside them, and no centroid moves.
+BREAKS = (24, 64)
+# a dummy row's active to the next one's across a tie row: 0.45 um to the centre of the gate contacts, 0.38 um
+# more to the poly's end, 0.3 um to the tie, the tie's 0.78 um, and the same back
+TIE_GAP = 3.04
+TIE_X = (-1.2, 40.68)
 POLY = (0.34, 40.34)
 BUS_X, BUS_PITCH = 41.6, 0.7
 SWITCH_X = 55.0
@@ -85,55 +95,78 @@ for step, magnitude in enumerate(free, 1):
     dealt[name] += 1
     offsets[name] += [magnitude, -magnitude]
 
+# Row centres, outwards from the centre row: a unit by its offset, None for a dummy. A tie row has a dummy on
+# each side, so every unit sees the same neighbours along its length.
+upper, ties, centre_y = [], [], 0.0
+for slot in [slot for magnitude in range(1, HALF + 1)
+             for slot in ([magnitude, None, "tie", None] if magnitude in BREAKS else [magnitude])] + [None] * DUMMY_ROWS:
+    if slot == "tie":
+        ties.append(centre_y + (0.3 + TIE_GAP) / 2)
+        centre_y += 0.3 + TIE_GAP - PITCH
+        continue
+    centre_y += PITCH
+    upper.append((centre_y, slot))
+# the lowest row's bottom at y = 0
+centre = upper[-1][0] + 0.15
+slots = [(centre - y, -slot if slot else None) for y, slot in reversed(upper)] + [(centre, None)]
+slots += [(centre + y, slot) for y, slot in upper]
+ties = sorted([centre - y for y in ties] + [centre + y for y in ties])
+position = {slot: y for y, slot in slots if slot}
+array_top = slots[-1][0] + 0.15
+
 rows = {}
 for name, count, net in segments:
     assert len(offsets[name]) == count
-    centroid = sum(offsets[name]) / count
+    centroid = sum(position[offset] for offset in offsets[name]) / count - centre
     print(f"{name:12s} {count:3d} units, rows {min(offsets[name]):+4d} to {max(offsets[name]):+4d}, "
-          f"centroid {centroid * PITCH:+.3f} um from the centre row")
-    assert centroid == 0
+          f"centroid {round(centroid, 3) + 0.0:+.3f} um from the centre row")
+    assert abs(centroid) < 1e-6
     rows.update({offset: net for offset in offsets[name]})
 assert len(rows) == 2 * HALF
 
-# unit array, one column; the centre row and the outer rows are dummies
+# unit array, one column; the centre row, the outer rows and the rows beside each tie row are dummies
 unit = pcell("nmosHV", w="0.3u", l="40u", ng=1)
-last = HALF + DUMMY_ROWS
-centre = last * PITCH
 # Both bias buses sit left of the drains with vss on either side of ibias, so no switched drain runs beside them.
 # ibias on the right would make its unit straps the longest, running beside their neighbours' drain straps.
 buses = ["iref", "vss", "ibias", "shield"] + [f"d{k}" for k in range(len(COUNTS))]
 bus_x = {net: BUS_X + index * BUS_PITCH for index, net in enumerate(buses)}
-for offset in range(-last, last + 1):
-    y = centre + offset * PITCH
+for row_centre, slot in slots:
+    y = row_centre - 0.15
     place(unit, 0, y)
-    net = rows.get(offset, "vss")
+    net = rows.get(slot, "vss")
     box("metal1", 40.45, y, bus_x[net] + 0.15, y + 0.3)
     via("via1", bus_x[net], y + 0.15)
 
-# one gate for the whole column, strapped to iref at both ends
-low, high = -1.5, 2 * centre + 0.3 + 1.5
-box("poly", POLY[0], low, POLY[1], high)
-for strap in (low + 0.38, high - 0.38):
-    x = 1.0
-    while x < POLY[1] - 0.8:
-        via("cont", x, strap, 0.16)
-        x += 0.5
-    box("metal1", 0.6, strap - 0.15, bus_x["iref"] + 0.15, strap + 0.15)
-    via("via1", bus_x["iref"], strap)
+# The gate is one poly sheet between each pair of tie rows, strapped to iref at both its ends.
+low, high = -1.5, array_top + 1.5
+ends = [low] + [end for tie in ties for end in (tie - 0.69, tie + 0.69)] + [high]
+for bottom, top_end in zip(ends[::2], ends[1::2]):
+    box("poly", POLY[0], bottom, POLY[1], top_end)
+    for strap in (bottom + 0.38, top_end - 0.38):
+        x = 1.0
+        while x < POLY[1] - 0.8:
+            via("cont", x, strap, 0.16)
+            x += 0.5
+        box("metal1", 0.6, strap - 0.15, bus_x["iref"] + 0.15, strap + 0.15)
+        via("via1", bus_x["iref"], strap)
 
 # sources, substrate ties and the vss return
 bottom_rail = -3.0
-ptap = pcell("ptap1", w="0.78u", l=f"{2 * centre + 0.3:.2f}u")
+ptap = pcell("ptap1", w="0.78u", l=f"{array_top:.2f}u")
 place(ptap, -2.4, 0)
-box("metal1", -2.3, bottom_rail - 0.3, 0.23, 2 * centre + 0.3)
 place(ptap, TAP_X, 0)
-box("metal1", TAP_X + 0.14, bottom_rail - 0.3, TAP_X + 0.64, 2 * centre + 0.2)
+# tie rows across the column, under the bottom rail, above the top gate strap and in each break
+tie_row = pcell("ptap1", w=f"{TIE_X[1] - TIE_X[0]:.2f}u", l="0.78u")
+top_tie = high + 1.5
+for tie in [bottom_rail] + ties + [top_tie]:
+    place(tie_row, TIE_X[0], tie - 0.39)
+box("metal1", -2.3, bottom_rail - 0.3, 0.23, top_tie + 0.3)
 box("metal1", -2.3, bottom_rail - 0.3, CAP_X + 3.0, bottom_rail + 0.3)
 via("via1", bus_x["vss"], bottom_rail)
 via("via1", bus_x["shield"], bottom_rail)
 
-# buses, up past the last switch
-ceiling = ROW_PITCH * 4 + 25.5
+# buses, up past the last switch and the array's top strap
+ceiling = max(ROW_PITCH * 4 + 25.5, high + 0.5)
 for net, x in bus_x.items():
     floor = bottom_rail if net in ("vss", "shield") else low
     box("metal2", x - 0.15, floor - 0.15, x + 0.15, ceiling)
@@ -204,8 +237,8 @@ for k in range(len(COUNTS)):
     via("topvia1", island, gate_y, 0.42)
     box("topmetal1", island - 0.73, gate_y - 1.0, x + 1.0, gate_y + 1.0)
 
-# vss column up past the highest protection device
-box("metal1", TAP_X + 0.14, 2 * centre, TAP_X + 0.64, protect_y + 1.2)
+# vss column on the right tie, up past the array and the highest protection device
+box("metal1", TAP_X + 0.14, bottom_rail - 0.3, TAP_X + 0.64, max(array_top - 0.1, protect_y + 1.2))
 
 # bottom plates joined and returned to vss
 for row in range(5):

@@ -11,7 +11,8 @@ import sg13g2_pycell_lib
 
 FINGER = 17.0
 PAIR = 2 * FINGER + 3.88
-RAILS = (1.2, 2 * FINGER + 3.51)
+# The upper rail is 0.5 um wide, so it stays 0.23 um below the next pair's tie metal, past the 0.22 um of M1.e.
+RAILS = (1.2, 2 * FINGER + 3.49)
 BAR = FINGER + 2.33
 DEVICE = 104.1
 COLUMNS = (0.0, 105.0)

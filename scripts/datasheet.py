@@ -25,7 +25,8 @@ CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
 # benches that are not transistor decks; every other bench simulates the core
-SOURCES = {"model": "model", "logic": "RTL and gate netlist", "flow": "routed layout", "antenna": "drawn layouts"}
+SOURCES = {"model": "model", "logic": "RTL and gate netlist", "flow": "routed layout", "antenna": "drawn layouts",
+           "layout_rules": "drawn layouts"}
 CORE = "transistor core"
 STATUS_WORDS = ("met", "missed", "measured", "not measured")
 

@@ -211,6 +211,6 @@ def test_record_without_run_fails(tmp_path, text):
 def test_every_row_of_the_project_has_a_source():
     sheet = datasheet.read_rows(ROOT / "signoff" / "astmic.toml")
     sources = {row.name: row.source for row in sheet.rows}
-    assert sources["antenna_errors"] == "drawn layouts"
+    assert sources["antenna_errors"] == sources["layout_rule_errors"] == "drawn layouts"
     assert sources["gain_20hz_min"] == datasheet.CORE
     assert sheet.extracted == ["dda", "idac", "vsw"]
