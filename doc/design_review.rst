@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for DR1 to DR10. DR11 to DR19 come from reading the first cut and a revised plan, two of them (DR11 and DR12) from diagnosis runs on copies of the design. DR20 and DR21 are the project's own entries from the same reading. DR22 to DR29 come from reading the signed-off design, with small runs on copies of it where a figure was needed (DR26 and DR28), and from the kit's antenna deck on its layout (DR24). DR35 to DR37 and DR41 to DR44 come from reading the repaired design, with runs on copies of the supply rejection testbench (DR35 to DR37), the drawn blocks' geometry and the kit's decks (DR41 and DR42), and the system testbench's figures (DR43), and DR44 from reading the switch supply's plan by arithmetic. DR38 to DR40 come from the drawn DDA's geometry and extraction in the same reading, and DR49 from a split of the input noise by device on copies of the noise testbench. DR50 is the project's own, from reading the user documents against the testbenches. Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
+The plan was read against the specification before design work, and concrete cases were worked through it by arithmetic; no simulation was run for DR1 to DR10. DR11 to DR19 come from reading the first cut and a revised plan, two of them (DR11 and DR12) from diagnosis runs on copies of the design. DR20 and DR21 are the project's own entries from the same reading. DR22 to DR29 come from reading the signed-off design, with small runs on copies of it where a figure was needed (DR26 and DR28), and from the kit's antenna deck on its layout (DR24). DR35 to DR37 and DR41 to DR44 come from reading the repaired design, with runs on copies of the supply rejection testbench (DR35 to DR37), the drawn blocks' geometry and the kit's decks (DR41 and DR42), and the system testbench's figures (DR43), and DR44 from reading the switch supply's plan by arithmetic. DR38 to DR40 come from the drawn DDA's geometry and extraction in the same reading, and DR49 from a split of the input noise by device on copies of the noise testbench. DR50 is the project's own, from reading the user documents against the testbenches, and DR51 and DR52 come from the kit's latch-up and wide-metal spacing rules read on each part of the drawn layouts. Each finding below is either fixed in the design and covered by a testbench, or listed in signoff/pending while the part that covers it is not built.
 
 .. list-table::
    :header-rows: 1
@@ -189,10 +189,10 @@ The plan was read against the specification before design work, and concrete cas
      - out's bus lies outside the load row over no gate, ends 11 um short of the bias block and runs down the left edge to Cc, and x comes down beside Cc's right edge with the device vss strap between them. Extracted, out to ibias is 20.4 fF, of which 17.1 fF lies inside Xload itself, out to x 2.7 fF and out to mirror 1.2 fF.
      - Testbench ``dda_loop`` at codes 15 and 0 on the drawn DDA (signoff/dda.toml, SIGNOFF PASS at commit f7bc31e), with the coupling table in the design note on the drawn DDA.
    * - DR41
-     - Drawn current DAC. The bus order put iref, the gate of all 209 units, beside the switched drain d0 for about 137 um (15.6 fF) and ibias beside d14 (27.6 fF).
+     - Drawn current DAC. The bus order put iref, the gate of every unit, beside the switched drain d0 for about 137 um (15.6 fF) and ibias beside d14 (27.6 fF).
      - A code step kicks iref and every unit with it, hidden only by the slow gate edges.
-     - The buses run iref, vss, ibias, vss, then d0 to d14, with iref on the outer track and ibias between two vss tracks, and ibias reaches the switch drains on Metal4 under each switch. Extracted, iref to d0 is now 0.13 fF (largest to any drain 2.11 fF, to d10) and ibias to d14 4.55 fF.
-     - signoff/idac.toml (DRC, LVS, test_bias_ratio at the three corners, SIGNOFF PASS at commit 0962612), with the coupling table in the current DAC layout note; the click of the system testbench in the CI run named in the README.
+     - The buses run iref, vss, ibias, vss, then d0 to d14, with iref on the outer track and ibias between two vss tracks, and ibias reaches the switch drains on Metal4 under each switch. Extracted, iref to d0 is now 0.13 fF (largest to any drain 2.11 fF, to d10) and ibias to d14 4.53 fF.
+     - signoff/idac.toml (DRC, LVS, test_bias_ratio at the three corners, SIGNOFF PASS at commit df85b10), with the coupling table in the current DAC layout note; the click of the system testbench in the CI run named in the README.
    * - DR42
      - Extracted current DAC. 15 nets with no device terminal, about 71 fF to vss each, sit on each rhigh PCell's body.
      - An extraction that holds conductors the drawing doesn't have.
@@ -218,5 +218,15 @@ The plan was read against the specification before design work, and concrete cas
      - Misleads a chip team.
      - Columns headed as the level shifters'; inp's DC bias stated.
      - Datasheet, README pin table.
+   * - DR51
+     - Drawn current DAC. A unit's active is 40.68 um long and the only ties stood at its two ends, so the middle 19 um of all 209 rows lay more than the 20 um of LU.b from a tie. The kit's deck passes an active once any part of it lies within 20 um of a tie, and sign-off's DRC passed the block.
+     - Latch-up risk in the bias array; breaks the kit's rules.
+     - Six ptap1 rows cross the column (below, above, and in four breaks past offsets 24 and 64), each break between two dummy rows and placed where it moves no centroid. No part of a unit is farther than 17.5 um from a tie.
+     - Project row ``layout_rule_errors`` (scripts/layout_rules.py reads LU.a and LU.b on each part of an active); signoff/idac.toml, SIGNOFF PASS at commit df85b10. The note on the current DAC's substrate ties.
+   * - DR52
+     - Drawn switch supply. Each pair's upper rail (0.5 um wide) ran 0.21 um from the next pair's tie metal (0.6 um wide), under the 0.22 um of M1.e. The kit's deck reports no space between two wide lines, and sign-off's DRC passed the block.
+     - Breaks the kit's rules.
+     - The upper rail moves 20 nm down, to 0.23 um from the tie metal.
+     - Project row ``layout_rule_errors`` (scripts/layout_rules.py reads M1.e to M5.f without shielding); signoff/vsw.toml, SIGNOFF PASS at commit df85b10. The note on the switch supply's rail spacing.
 
 Budgets recomputed with no fault: power, noise, offset, current-DAC quantisation, leakage at 85 C, settling, level-shifter drive at vdl 1.08 V and vdd 3.6 V, headroom at 3.0 V, and CI time.

@@ -65,6 +65,7 @@ Figures are from the run named under the table. The transistor rows come from th
 | flow_slack_slow, flow_slack_fast (worst setup or hold slack, 5% derate) | 0 ns | 0.281 ns, 0.109 ns | not run | not run |
 | flow_period, flow_derate | 20 ns, 5% | 20 ns, 5% | not run | not run |
 | antenna_errors, the project's own (the kit's antenna deck, summed over every drawn block) | 0 | 0 | not run | not run |
+| layout_rule_errors, the project's own (LU.a, LU.b and the wide-metal spacings M1.e to M5.f read in full, summed over every drawn block) | 0 | 0 | not run | not run |
 
 The click of a code step from 15 to 0 is over its 10 mV budget at typical and fast_hot (in bold). The budget has no row, and the figure stands in signoff/pending with its cause, the feedback switches' channel charge that code 0 removes only through RF (the design note on the code-step click). The raw output peaks and the tone's move are in the datasheet.
 
@@ -73,12 +74,12 @@ The drawn blocks pass their own configurations alone (each SIGNOFF PASS):
 | Block | Area | Wiring capacitance | Row on the extracted block | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | DDA (doc/layout_dda.png) | 41,429 um2 (310.6 x 133.4 um) | 2,342 fF | stability, dda_loop at codes 15 and 0 | 79.0 deg | 78.9 deg | 80.5 deg |
-| Current DAC (doc/layout_idac.png) | 23,759 um2 (163.7 x 145.2 um) | 2,350 fF | test_bias_ratio, idac_ratio into the DDA master diode | 1.12% | 1.17% | 1.30% |
+| Current DAC (doc/layout_idac.png) | 25,946 um2 (163.7 x 158.5 um) | 2,456 fF | test_bias_ratio, idac_ratio into the DDA master diode | 1.12% | 1.17% | 1.30% |
 | Switch supply (doc/layout_vsw.png) | 33,045 um2 (213.3 x 154.9 um) | 3,088 fF | function, vsw_filter attenuation at 1 kHz, loaded by the level shifters and the feedback network | 24.3 dB | 27.3 dB | 20.0 dB |
 
 The figures of both tables come from the run below. The datasheet gives the noise, NEF and figure of merit at every corner.
 
-Run: `.ci/run` (`make test`) on a clean clone of commit 8c64530 ("System testbench breaks its time grids every 0.5 us and has a 60-minute time-out"), with shared/ beside it and an empty HOME, 2026-12-24. It took 62 min 6 s on 8 cores, of which the astmic configuration's testbenches took 44.7 min and its four planted faults 13.4 min. Its slowest testbench was system at slow_cold (1,862 s, against 799 s and 771 s at the other corners), within the 60-minute time-out that the configuration gives it (design note on the system testbench's run time). Every operating point was a true DC solution (no transient-fallback note), the five planted faults (four in astmic, one in dda) were caught, the figure-of-merit goal was met, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml, signoff/idac.toml and signoff/vsw.toml. "not run" means that the row runs at one corner only, or once for the logic, the flow and the antenna deck. The crossings of the operating ranges are recorded in doc/crossings.md (at commit b18edf9, before the switch supply and the mirror's degeneration, not run again since), and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md (at commit 54bf63b, with the degenerated and redrawn DDA).
+Run: `.ci/run` (`make test`) on a clean clone of commit 8c64530 ("System testbench breaks its time grids every 0.5 us and has a 60-minute time-out"), with shared/ beside it and an empty HOME, 2026-12-24. It took 62 min 6 s on 8 cores, of which the astmic configuration's testbenches took 44.7 min and its four planted faults 13.4 min. Its slowest testbench was system at slow_cold (1,862 s, against 799 s and 771 s at the other corners), within the 60-minute time-out that the configuration gives it (design note on the system testbench's run time). Every operating point was a true DC solution (no transient-fallback note), the five planted faults (four in astmic, one in dda) were caught, the figure-of-merit goal was met, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml, signoff/idac.toml and signoff/vsw.toml. "not run" means that the row runs at one corner only, or once for the logic, the flow, the antenna deck and the layout rules. The crossings of the operating ranges are recorded in doc/crossings.md (at commit b18edf9, before the switch supply and the mirror's degeneration, not run again since), and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md (at commit 54bf63b, with the degenerated and redrawn DDA).
 
 ## Pins
 
@@ -108,10 +109,10 @@ In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, and 
 | models/astmic.va | Verilog-A model of the preamplifier, compiled by `make` with OpenVAF |
 | benches/ | ngspice testbenches, one a figure group, with their shared set-up (supplies.sp, static_code.sp, broken_loop.sp) and the generated tester clock (tester_clock.sp, from tester_clock.py) |
 | measure/ | Python measurements that the testbenches call (tone fits, THD, noise integration, loop gain, DAC ratios, the demo table), the model's fit and testbench, and its records |
-| scripts/ | Netlist writer, the logic, flow and antenna testbench scripts, and the datasheet generator |
+| scripts/ | Netlist writer, the logic, flow, antenna and layout-rule testbench scripts, and the datasheet generator |
 | signoff/ | Sign-off configurations (astmic of kind models, dda, idac and vsw of kind analog), the locked limits and the pending list |
 | crossings/ | The configuration of the crossings run, outside CI |
-| tests/ | Tests of the measurements, the netlist script and the extracted current DAC's resistors; tests/faults holds the planted faults |
+| tests/ | Tests of the measurements, the netlist and layout-rule scripts and the extracted current DAC's resistors; tests/faults holds the planted faults |
 | doc/ | Datasheet and its plots, design review table, design notes, the crossings record, the model's records and the layout pictures |
 
 ## Use
@@ -126,4 +127,4 @@ In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, and 
 
 `make chirp`, `make thd_record` and `make noise_record` fit the model at the three corners (through the model testbench) and run the records that are too long for CI, rewriting doc/chirp.md with doc/chirp.png, doc/model_thd.md and doc/model_noise.md. A corner's fit is made again only when a circuit, a drawn block, a model deck, the fit code, the model or the sign-off configuration has changed since its card was written. Each card names the commit it was fitted at (as `git describe --always --dirty` gives it), and each record names that commit beside its own. `make datasheet RUN="..."` rewrites doc/datasheet.md and its plots from the sign-off build in build/signoff/astmic (SHEET_BUILD names another), and RUN names the run that made that build.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, KLayout's Python module in $PYTHON_EXE, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which holds each row and part that isn't met or built yet, with its reason.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, KLayout's Python module in $PYTHON_EXE, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which holds each row and part that isn't met or built yet, with its reason. Sign-off's DRC runs no antenna rules on the drawn blocks, reads LU.a and LU.b only on whole actives, and misses the space between two wide lines in M1.e to M5.f, so the project's antenna and layout_rules testbenches read those rules themselves and hold them to zero errors (the project rows antenna_errors and layout_rule_errors).

@@ -25,7 +25,7 @@ ngspice's diode model changes region at a reverse bias of 3 n kT/q, which is 0.0
 ## Fix
 The deck's diode layer is every contacted n+ or p+ Activ outside a gate, and a gate counts as protected when such Activ on its net exceeds 0.16 um2. The drain of an off NMOS therefore protects the gate as a dantenna does, and the whole-circuit testbenches below run through with it. The drain is 1.0 x 0.34 um (0.34 um2), twice the deck's threshold. With the protection present the gate is judged against 20,000 (Ant.e).
 
-In the layout the device lies on its side 0.35 um above the switch's gate contact, with its drain row joined to the gate pad on Metal1. A poly contact right of the channel ties its gate to the source row, which runs on Metal1 to the substrate-tie column at TAP_X. That column's Metal1 now reaches past the top switch row. One ThickGateOx region covers each switch and its protection device, because separate regions would be closer than the 0.86 um of TGO.e. The cell stays 163.7 x 145.2 um.
+In the layout the device lies on its side 0.35 um above the switch's gate contact, with its drain row joined to the gate pad on Metal1. A poly contact right of the channel ties its gate to the source row, which runs on Metal1 to the substrate-tie column at TAP_X. That column's Metal1 now reaches past the top switch row. One ThickGateOx region covers each switch and its protection device, because separate regions would be closer than the 0.86 um of TGO.e.
 
 circuits/idac.sp holds the devices as Xprotect0 to Xprotect14. Sign-off's extraction writes each as an sg13_hv_nmos with 0.34 um2 on both sides, and its match compares them. On a copy of commit e0cb11a, `signoff extract signoff/idac.toml idac` failed with Xprotect7 removed from the schematic and with its gate moved onto g7.
 

@@ -8,11 +8,11 @@ Its schematic, circuits/idac.sp, has the layout's unit structure. A unit is one 
 
 ## Unit array
 
-The 204 units (12 reference, 16 base, 176 switched) sit in one column of 209 rows at a pitch of 0.64 um, each unit a separate device with its channel along the row. One poly sheet forms every gate and is strapped to iref above and below the column. Sources go to a vss rail with a substrate tie on the left, and each drain goes on Metal1 to its own vertical Metal2 bus in the channel on the right.
+The 204 units (12 reference, 16 base, 176 switched) sit in one column of 217 rows at a pitch of 0.64 um, each unit a separate device with its channel along the row. Four substrate-tie rows break the column into five bands (see Substrate ties below). In each band one poly sheet forms every gate and is strapped to iref at both its ends. Sources go to a vss rail on the left, and each drain goes on Metal1 to its own vertical Metal2 bus in the channel on the right.
 
-The two outer rows at each end and the centre row are dummies, with drain and source on vss and their gate on the shared sheet. They appear in the schematic as one device (Xdummy), since LVS keeps a dummy whose gate is not shorted. Every unit sees the same surroundings along its length, so the ring is closed by the end rows.
+The two outer rows at each end, the centre row and the row on each side of every break are dummies, 13 rows in all. Their drain and source are on vss and their gate is on the sheet of their band. They appear in the schematic as one device (Xdummy, 13 fingers), since LVS keeps a dummy whose gate is not shorted. Every band is closed by dummy rows at both ends, so every unit sees the same surroundings along its length.
 
-Rows are numbered by their offset from the centre row (-102 to 102, without 0). Every segment and the reference take rows whose offsets sum to zero, so each centroid falls exactly on the centre row, which the script asserts. A segment with an odd number of units takes a triple a, b, -(a + b), and its partner segment the mirrored triple:
+Units are numbered by their offset from the centre row (-102 to 102, without 0). A unit's row lies its offset times 0.64 um from the centre row, plus 3.98 um for each break between them (two dummy rows and the tie row's 2.70 um). Every segment and the reference take offsets that sum to zero. The breaks lie past offset 23 and short of 71 on each side, so each near triple below lies inside them and the two outer members of each far triple lie beyond the same breaks. Each centroid therefore falls exactly on the centre row, which the script asserts in um. A segment with an odd number of units takes a triple a, b, -(a + b), and its partner segment the mirrored triple:
 
 | Segments | Triples |
 |---|---|
@@ -44,6 +44,22 @@ Segments 0 and 1 consist of their triple alone, and segment 3 of its triple and 
 | 13 | 25 | -101 to 101 |
 | 14 | 29 | -102 to 102 |
 
+## Substrate ties
+
+A unit's active is 40.68 um long. Ties at its two ends would leave its middle more than 20 um from both, and LU.b allows at most 20 um from any part of N+ Activ to a substrate tie. Six ptap1 rows, 0.78 um tall, therefore cross the column from x = -1.2 um to the units' drain ends:
+- one under the bottom vss rail;
+- one above the top gate strap;
+- four in the breaks, after offsets 24 and 64 on each side of the centre row.
+
+Each tie row's Metal1 joins the vss rail on the left. The vertical ties on the left and in the switch column remain. No part of a unit's active is farther than 17.5 um from a tie: the active left over after the ties are sized by 17.5 um is empty, and by 17.0 um it is not.
+
+A break holds, from the dummy row below to the dummy row above:
+- the gate contacts 0.45 um past the dummy's active, and the poly's end 0.38 um further;
+- 0.3 um of space, the tie row's 0.78 um, and 0.3 um of space;
+- the next band's poly end and gate contacts.
+
+That makes 3.04 um from active to active, and the column is 15.9 um taller than it would be unbroken. The design note on the current DAC's substrate ties gives the rule that the first drawing broke.
+
 ## Bus channel
 
 The channel holds 19 vertical Metal2 buses at a pitch of 0.7 um from x = 41.6 um, in this order from the array outwards:
@@ -58,29 +74,29 @@ The channel holds 19 vertical Metal2 buses at a pitch of 0.7 um from x = 41.6 um
 
 The bias nets run beside vss only. iref takes the outer track, and ibias sits between two vss tracks ahead of the switched drains. Both vss tracks reach the bottom rail through their own Via1. ibias is kept near the array because a unit's Metal1 strap runs beside the straps of its neighbouring rows, 0.34 um apart, for the length of the shorter one. On the far track the base units' straps are the longest in the array, and they ran beside d14's straps for 112 um in all.
 
-The coupling from each bias net was read from `signoff extract signoff/idac.toml idac` (build/extracted/idac.spice), summing every capacitor between the two nets. The old order (vss, iref, d0 to d14, ibias) was extracted on commit a26738b, whose layout is that of e0cb11a, and the present one on commit 0962612:
+The coupling from each bias net was read from `signoff extract signoff/idac.toml idac` (build/extracted/idac.spice), summing every capacitor between the two nets. The old order (vss, iref, d0 to d14, ibias) was extracted on commit a26738b, whose layout is that of e0cb11a, and the present one on commit df85b10:
 
 | Net | iref, old order (fF) | iref, present (fF) | ibias, old order (fF) | ibias, present (fF) |
 |---|---|---|---|---|
 | d0 | 15.57 | 0.13 | 0.47 | 0.57 |
 | d1 | 0.14 | 0.13 | 0.47 | 0.55 |
-| d2 | 0.55 | 0.42 | 0.46 | 0.56 |
+| d2 | 0.55 | 0.42 | 0.46 | 0.57 |
 | d3 | 0.18 | 0.20 | 1.91 | 1.38 |
 | d4 | 0.21 | 0.23 | 0.53 | 0.61 |
 | d5 | 0.21 | 0.23 | 1.73 | 1.14 |
-| d6 | 0.27 | 0.30 | 0.48 | 0.66 |
-| d7 | 0.30 | 0.34 | 1.31 | 0.94 |
-| d8 | 0.56 | 0.54 | 1.31 | 1.02 |
-| d9 | 1.02 | 0.87 | 6.74 | 2.67 |
+| d6 | 0.27 | 0.30 | 0.48 | 0.65 |
+| d7 | 0.30 | 0.34 | 1.31 | 0.93 |
+| d8 | 0.56 | 0.54 | 1.31 | 1.03 |
+| d9 | 1.02 | 0.87 | 6.74 | 2.69 |
 | d10 | 2.87 | 2.11 | 2.49 | 1.49 |
-| d11 | 0.59 | 0.67 | 2.91 | 1.53 |
-| d12 | 0.69 | 0.79 | 0.92 | 1.07 |
-| d13 | 1.22 | 1.19 | 6.56 | 2.58 |
-| d14 | 1.78 | 1.60 | 27.55 | 4.55 |
-| d0 to d14 | 26.16 | 9.74 | 55.82 | 21.32 |
-| vss | 518.1 | 516.4 | 15.4 | 44.7 |
+| d11 | 0.59 | 0.67 | 2.91 | 1.49 |
+| d12 | 0.69 | 0.79 | 0.92 | 1.09 |
+| d13 | 1.22 | 1.19 | 6.56 | 2.65 |
+| d14 | 1.78 | 1.60 | 27.55 | 4.53 |
+| d0 to d14 | 26.16 | 9.75 | 55.82 | 21.38 |
+| vss | 518.1 | 593.0 | 15.4 | 47.9 |
 
-iref to ibias is 0.53 fF in the old order and 0.78 fF now. What remains from a bias net to a drain is the short stretch where neighbouring unit straps run side by side before the bias strap ends, and the drain straps crossing under the bias buses. It is largest for the segments whose rows most often border reference or base rows (d10 borders the reference rows 12 times, d14 the base rows 9 times). A trial on an uncommitted copy of the script, with iref and vss exchanged and a vss track between d14 and ibias but ibias still on the far track, read iref to d0 0.15 fF and ibias to d14 12.1 fF, which is why ibias was moved.
+iref to ibias is 0.53 fF in the old order and 0.79 fF now. iref's 593 fF to vss holds the eight more dummy rows and the gate straps beside each tie row, which the column without breaks (516 fF on commit 0962612) did not have. What remains from a bias net to a drain is the short stretch where neighbouring unit straps run side by side before the bias strap ends, and the drain straps crossing under the bias buses. It is largest for the segments whose rows most often border reference or base rows (d10 borders the reference rows 12 times, d14 the base rows 9 times). A trial on an uncommitted copy of the script, with iref and vss exchanged and a vss track between d14 and ibias but ibias still on the far track, read iref to d0 0.15 fF and ibias to d14 12.1 fF, which is why ibias was moved.
 
 ## Switches, resistors and capacitors
 
@@ -98,18 +114,19 @@ The 15 switches stand in a column right of the bus channel, each with its source
 
 ## Results
 
-From `signoff run -j 2 signoff/idac.toml` on commit 0962612, which ended in SIGNOFF PASS, and the antenna testbench's deck run on idac alone on the same commit (`run_deck` of scripts/antenna_bench.py, the kit's deck flat on one thread):
+From `signoff run -j 2 signoff/idac.toml` on commit df85b10, which ended in SIGNOFF PASS, and on the same commit `python3 scripts/antenna_bench.py` (the kit's antenna deck flat on one thread on every drawn block) and `python3 scripts/layout_rules.py` (LU.a, LU.b and the wide-metal spacings read in full on every drawn block):
 
 | Item | Value |
 |---|---|
-| Cell | 163.7 x 145.2 um, idac.area_um2 23,759 |
+| Cell | 163.7 x 158.5 um, idac.area_um2 25,946 |
 | DRC | no errors (density rules not run) |
 | Antenna rules (the kit's deck, flat) | no errors |
+| Layout rules read in full | no errors |
 | LVS | match |
-| Extracted netlist | 239 sg13_hv_nmos (209 units and dummies, 15 switches, 15 antenna protection devices), 15 rhigh, 15 cap_cmim, 490 wiring capacitors, idac.wiring_fF 2,350 |
+| Extracted netlist | 247 sg13_hv_nmos (217 units and dummies, 15 switches, 15 antenna protection devices), 15 rhigh, 15 cap_cmim, 489 wiring capacitors, idac.wiring_fF 2,456 |
 | ratio_error_pct, extracted | 1.117% typical (code 5), 1.169% slow_cold (code 2), 1.301% fast_hot (code 5) |
 
-The old bus order (commit e0cb11a, `signoff run -j 3 signoff/idac.toml`) read the same area and ratio errors at the same codes, with idac.wiring_fF 2,316 and 456 wiring capacitors. The extra 34 fF are the second vss track and the Metal4 drain straps.
+The column before the tie rows (commit 0962612, same command) read the same ratio errors at the same codes, on 23,759 um2 (163.7 x 145.2 um) with idac.wiring_fF 2,350. The old bus order (commit e0cb11a, `signoff run -j 3 signoff/idac.toml`) read the same ratio errors, with idac.wiring_fF 2,316.
 
 On commit ff3e47d, whose layout had a dantenna on each gate, the dac testbench of the models configuration (`signoff sim signoff/astmic.toml dac --corner typical`), with the extracted DAC and the clocked counter, read test_bias_ratio 1.165%.
 
@@ -117,6 +134,6 @@ The layout before any antenna protection and the spread of segments 0, 1 and 3 (
 
 The testbench benches/idac_ratio.sp sweeps the code in one DC sweep, so every code is a true operating point.
 
-The whole-circuit testbenches simulate each unit as its own device once the extracted netlist replaces the schematic, which was 224 MOS against 33 in the schematic (83 in the series-stack schematic before it) when the times below were taken, and is 239 against 48 with the antenna protection devices. With the extracted DAC in place of the schematic, the gain testbench at typical read the same gains (19.983 dB to 19.998 dB) and took 139 s against 103 s, and the dac testbench read 1.170% in both cases and took 139 s against 95 s to 119 s. Each pair ran on the shared machine under changing load, so the times are rough.
+The whole-circuit testbenches simulate each unit as its own device once the extracted netlist replaces the schematic, which was 224 MOS against 33 in the schematic (83 in the series-stack schematic before it) when the times below were taken, and is 247 against 48 with the antenna protection devices and the tie rows' dummies. With the extracted DAC in place of the schematic, the gain testbench at typical read the same gains (19.983 dB to 19.998 dB) and took 139 s against 103 s, and the dac testbench read 1.170% in both cases and took 139 s against 95 s to 119 s. Each pair ran on the shared machine under changing load, so the times are rough.
 
 The extracted netlist holds 15 nets that belong to no device terminal (net_61_95_*, 70.6 to 71.3 fF to vss and at most 1.23 fF to a gate node), which sign-off ties to ground through 1e15 ohm. Each is the body of a gate resistor as Magic reads it, not a shape of the drawing (the note on the current DAC resistor bodies). The project's tests compare the extracted resistors' terminals and sizes with the schematic.

@@ -12,7 +12,7 @@ The cell is 213.3 x 154.9 um. Two columns of gate capacitors stand side by side,
 
 ## Gate capacitors
 
-Each pair holds two devices that face one gate bar, the lower one drawn as placed and the upper one mirrored. The bar is poly joining the finger ends, contacted every 0.5 um and covered by a Metal1 line on vsw. Every source and drain strip is on vss and runs out on Metal1 to a rail on the outer side of its row. One ThickGateOx region covers each pair.
+Each pair holds two devices that face one gate bar, the lower one drawn as placed and the upper one mirrored. The bar is poly joining the finger ends, contacted every 0.5 um and covered by a Metal1 line on vsw. Every source and drain strip is on vss and runs out on Metal1 to a rail on the outer side of its row. The upper rail (0.5 um wide) keeps 0.23 um from the Metal1 of the next pair's tie, past the 0.22 um that M1.e asks beside a line wider than 0.3 um (note on the switch supply's rail spacing). One ThickGateOx region covers each pair.
 
 A ptap1 strip lies under every pair and above the last, so no N+ Activ is more than 18.1 um from a substrate tie (LU.b allows 20 um). In the left column's upper two pairs the rails, gate lines and ties reach only across that column, and in the lower two they span both.
 
@@ -46,7 +46,7 @@ Each label is on the pin purpose and the text purpose.
 
 ## Antenna rules
 
-The kit's antenna deck, run flat on one thread on commit 1a2dac0,
+The kit's antenna deck, run flat on one thread on commit df85b10,
 
     $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/vsw.gds \
         --topcell=vsw --run_mode=flat --mp=1 --antenna_only --run_dir=RUN_FOLDER
@@ -67,7 +67,7 @@ At fast_hot the pole is at 96 Hz and the droop for a code step of 15 pC is 111 m
 
 ## Results
 
-From `signoff run signoff/vsw.toml -j 2` on commit 1a2dac0, which ended in SIGNOFF PASS:
+From `signoff run -j 2 signoff/vsw.toml` on commit df85b10, which ended in SIGNOFF PASS:
 
 | Item | Value |
 |---|---|
