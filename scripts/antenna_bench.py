@@ -8,21 +8,14 @@ import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-NOT_DRAWN = {"render"}
+from drawn import ROOT, LayoutError, current_layout, drawn_blocks
+
 DECK = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
 RULE_PREFIX = "Ant."
 
 
-class AntennaError(Exception):
-    """A layout that is missing or stale, a deck that did not finish, or a report that can't be read."""
-
-
-def drawn_blocks(root=ROOT):
-    blocks = sorted(path.stem for path in (Path(root) / "layout").glob("*.py") if path.stem not in NOT_DRAWN)
-    if not blocks:
-        raise AntennaError(f"{root}/layout holds no layout script")
-    return blocks
+class AntennaError(LayoutError):
+    """A deck that did not finish, or a report that can't be read."""
 
 
 def read_report(path, cell):
@@ -61,12 +54,7 @@ def read_report(path, cell):
 
 def run_deck(cell, gds, folder, interpreter):
     """Runs the deck flat on one thread in folder and returns the errors of each rule."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise AntennaError(f"{gds}: no layout; run make layout")
-    script = ROOT / "layout" / f"{cell}.py"
-    if script.is_file() and script.stat().st_mtime > gds.stat().st_mtime:
-        raise AntennaError(f"{gds} is older than {script.relative_to(ROOT)}; run make layout")
+    gds = current_layout(cell, gds)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not (Path(pdk) / DECK).is_file():
         raise AntennaError("PDK_ROOT does not hold the kit's DRC runner")
@@ -113,7 +101,7 @@ def main(argv=None):
                 if count:
                     print(f"{cell}: {count} of {rule}", file=sys.stderr)
             results.append((cell, counts))
-    except AntennaError as error:
+    except LayoutError as error:
         parser.exit(1, f"Error: antenna: {error}\n")
     print("\n".join(summary(results)))
     return 0

@@ -16,8 +16,8 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-NOT_DRAWN = {"render"}
+from drawn import ROOT, LayoutError, current_layout, drawn_blocks
+
 TECH = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
 
 # layer and datatype of each shape the rules read, from the kit's layer table
@@ -29,15 +29,8 @@ SPACINGS += [(f"M{n}.{rule}", f"metal{n}", f"Mn_{rule}", f"Mn_{rule}_w", f"Mn_{r
 LATCHUP = [("LU.a", "LU_a"), ("LU.b", "LU_b")]
 
 
-class RuleError(Exception):
-    """A layout that is missing, stale or unreadable, or a kit whose technology file lacks a rule."""
-
-
-def drawn_blocks(root=ROOT):
-    blocks = sorted(path.stem for path in (Path(root) / "layout").glob("*.py") if path.stem not in NOT_DRAWN)
-    if not blocks:
-        raise RuleError(f"{root}/layout holds no layout script")
-    return blocks
+class RuleError(LayoutError):
+    """A layout that can't be read, or a kit whose technology file lacks a rule."""
 
 
 def rule_values(pdk_root):
@@ -61,9 +54,6 @@ def rule_values(pdk_root):
 def read_layout(gds, cell):
     import klayout.db as db
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise RuleError(f"{gds}: no layout; run make layout")
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -105,12 +95,9 @@ def violations(layout, top, values):
     return found
 
 
-def check(cell, gds, values, script=None):
-    """{rule: locations} of one drawn block, refusing a layout older than its script."""
-    gds = Path(gds)
-    if script is not None and Path(script).is_file() and gds.is_file() and Path(script).stat().st_mtime > gds.stat().st_mtime:
-        raise RuleError(f"{gds} is older than {script}; run make layout")
-    layout, top = read_layout(gds, cell)
+def check(cell, gds, values, root=ROOT):
+    """{rule: locations} of one drawn block, refusing a layout that is missing or older than its script."""
+    layout, top = read_layout(current_layout(cell, gds, root), cell)
     return violations(layout, top, values)
 
 
@@ -132,14 +119,14 @@ def main(argv=None):
             raise RuleError("PDK_ROOT is not set")
         values = rule_values(pdk)
         for cell in drawn_blocks():
-            found = check(cell, args.layouts / f"{cell}.gds", values, ROOT / "layout" / f"{cell}.py")
+            found = check(cell, args.layouts / f"{cell}.gds", values)
             for rule, places in found.items():
                 if places:
                     shown = ", ".join(f"({x:g}, {y:g})" for x, y in places[:3])
                     print(f"{cell}: {len(places)} of {rule} at {shown}{' and more' if len(places) > 3 else ''}",
                           file=sys.stderr)
             results.append((cell, found))
-    except RuleError as error:
+    except LayoutError as error:
         parser.exit(1, f"Error: layout rules: {error}\n")
     print("\n".join(summary(results)))
     return 0

@@ -12,6 +12,7 @@ SCRIPT = ROOT / "scripts" / "layout_rules.py"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import layout_rules  # noqa: E402
+from drawn import LayoutError  # noqa: E402
 from layout_rules import RuleError  # noqa: E402
 
 # the values of the SG13G2 layout rules of the kit, sections 5.16 (Metal1), 5.17 (Metal(n)) and 7.2 (Latch-up)
@@ -125,10 +126,17 @@ def test_drawn_blocks_leave_out_the_renderer():
     assert {"dda", "idac", "vsw"} <= set(blocks) and "render" not in blocks
 
 
+def test_no_layout_script(tmp_path):
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "layout" / "render.py").write_text("")
+    with pytest.raises(LayoutError, match="holds no layout script"):
+        layout_rules.drawn_blocks(tmp_path)
+
+
 # missing, stale or garbled inputs
 
 def test_missing_layout(tmp_path):
-    with pytest.raises(RuleError, match="no layout"):
+    with pytest.raises(LayoutError, match="no layout"):
         layout_rules.check("block", tmp_path / "block.gds", VALUES)
 
 
@@ -147,11 +155,11 @@ def test_layout_without_the_cell(tmp_path):
 
 def test_layout_older_than_its_script(tmp_path):
     path = drawn(nmos(10), tmp_path / "block.gds")
-    script = tmp_path / "block.py"
-    script.write_text("")
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "layout" / "block.py").write_text("")
     os.utime(path, (1, 1))
-    with pytest.raises(RuleError, match="older than"):
-        layout_rules.check("block", path, VALUES, script)
+    with pytest.raises(LayoutError, match="older than layout/block.py"):
+        layout_rules.check("block", path, VALUES, tmp_path)
 
 
 def test_file_round_trip(tmp_path):
