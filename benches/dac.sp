@@ -4,7 +4,10 @@
 * node to ground. Without it the clocked run stops with 'timestep too small' on a clock edge at
 * slow_cold, and with 1 fF it still stopped at the cold crossings of the ranges (see the design
 * notes on sequencer transients). It carries no DC current, so the settled readout does not see it.
-.options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 cshunt=5f
+* itl1 gives the operating point's solves without added gmin, the first one and the last one after
+* gmin stepping, 500 Newton iterations instead of 100. With 100 the last one failed at slow_cold
+* (design note on the dac testbench's operating point).
+.options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 cshunt=5f itl1=500
 
 xdut vdd 0 vdl iref vcm inp vcm out test code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 clk rst_n test_en test_sel astmic
 

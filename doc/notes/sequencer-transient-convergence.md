@@ -38,7 +38,7 @@ The node named in attempts 1 and 2 is the stack node between the two series pmos
 The stop is not confined to the cells. With the sequencer run as its Yosys netlist in Icarus under d_cosim (bridged at vdl/2, 0.15 ns edges into the level shifters) and no cshunt, the dac testbench stopped at typical at 800.003 us, where the counter wraps from 15 to 0 and all 15 thermometer lines fall together, with "trouble with node xdut.xshift.xbit0.xb". With cshunt of 1 fF added, the same run went through in 91 s and read the same current at every code as the transistor-level counter (ratio error 1.185%).
 
 ## Fix
-The dac testbench clocks the counter. Its clock is written by benches/tester_clock.py into benches/tester_clock.sp, which lists every corner of every edge. The deck adds cshunt of 5 fF to the options above (1 fF was enough at the sign-off corners, see below for the crossings) and takes a largest step of 0.5 us, which runs about a third faster than 0.1 us and moves no ratio error by more than 0.001%. Each code is read over the last 40% of its time, 30 us to 49.5 us after its rising edge, and the run goes on for 100 us after the 16th edge so that code 0, which follows the largest step (15 to 0), has settled as well. In each of these windows the thermometer code on a0 to a14 must equal the expected count, so a miscount fails the run rather than passing as a ratio error. The measurement compares every code with the ideal 12^(k/15) law.
+The dac testbench clocks the counter. Its clock is written by benches/tester_clock.py into benches/tester_clock.sp, which lists every corner of every edge. The deck adds cshunt of 5 fF to the options above (1 fF was enough at the sign-off corners, see below for the crossings) and takes a largest step of 0.5 us, which runs about a third faster than 0.1 us and moves no ratio error by more than 0.001%. It also sets itl1 to 500, which its operating point needs at slow_cold (design note on the dac testbench's operating point). Each code is read over the last 40% of its time, 30 us to 49.5 us after its rising edge, and the run goes on for 100 us after the 16th edge so that code 0, which follows the largest step (15 to 0), has settled as well. In each of these windows the thermometer code on a0 to a14 must equal the expected count, so a miscount fails the run rather than passing as a ratio error. The measurement compares every code with the ideal 12^(k/15) law.
 
 | Corner | Ratio error, clocked | Ratio error, preset | Run time, clocked |
 |---|---|---|---|
