@@ -46,15 +46,15 @@ Figures are from the run named under the table. The transistor rows come from th
 | vsw_drop, the project's own (switch supply below vdd at the operating point, worst of codes 0 and 15) | 150 mV | 0.12 mV | 0.00 mV | 22.7 mV |
 | thd_top (80 mVrms, 1 kHz, code 15) | 1% | 0.0048% | 0.0103% | 0.0033% |
 | stability (phase margin, worst of 16 codes and both loads) | 45 deg | 79.0 deg | 78.9 deg | 80.5 deg |
-| offset_sigma (top code, 40 mismatch samples) | 1.5 mV | 0.514 mV | not run | not run |
+| offset_sigma (top code, 40 mismatch samples) | 1.5 mV | 0.400 mV | not run | not run |
 | test_bias_ratio (bias readout against 12^((k-15)/15), counter clocked) | 5% | 1.16% | 1.12% | 1.36% |
 | function_typical, function (200 Hz tone gain after power-up, top code) | 19.7 dB to 20.3 dB | 19.98 dB | 19.97 dB | 19.99 dB |
 | power_top | 300 uW | 141 uW | not run | not run |
 | current_ratio (bottom code over top code) | 0.1 | 0.089 | not run | not run |
-| gain_mismatch, the project's own (every code, 20 samples, every sample) | 19.7 dB to 20.3 dB | 19.820 to 20.134 dB | not run | not run |
-| thd_bottom_mismatch, the project's own (code 0, 100 Hz, 8 samples) | 1% | not run | 0.00032% | not run |
-| bias_ratio_mismatch, the project's own (code 0 over 15, 20 samples, mean and 3 sigma) | within 5% | -1.51% to 2.13% | not run | not run |
-| tone move on out with the tone present, code 0 to 15 and 14 to 15 (the filter's state, not a click) | none | 83.5 mV, 4.2 mV | 91.9 mV, 5.5 mV | 85.5 mV, 2.3 mV |
+| gain_mismatch, the project's own (every code, 20 samples, every sample) | 19.7 dB to 20.3 dB | 19.750 to 20.154 dB | not run | not run |
+| thd_bottom_mismatch, the project's own (code 0, 100 Hz, 8 samples) | 1% | not run | 0.00033% | not run |
+| bias_ratio_mismatch, the project's own (code 0 over 15, 20 samples, mean and 3 sigma) | within 5% | -1.33% to 1.81% | not run | not run |
+| tone move on out with the tone present, code 0 to 15 and 14 to 15 (the filter's state, not a click) | none | 83.5 mV, 4.2 mV | 91.6 mV, 5.4 mV | 85.5 mV, 2.2 mV |
 | click, tone stopped, out through a 20 kHz low-pass, code 0 to 15, 15 to 0 and 14 to 15 (budget, no row) | 10 mV | 2.5, **12.7**, 0.4 mV | 2.8, 6.1, 0.4 mV | 4.8, **19.5**, 0.3 mV |
 | vsw droop on those steps, no row | 150 mV | 80, 57, 5 mV | 70, 49, 5 mV | 90, 67, 6 mV |
 | model_agreement (model against transistors, code 15 gain at 1 kHz) | 0.2 dB | 0.0016 dB | 0.0027 dB | 0.0010 dB |
@@ -79,7 +79,7 @@ The drawn blocks pass their own configurations alone (each SIGNOFF PASS):
 
 The figures of both tables come from the run below. The datasheet gives the noise, NEF and figure of merit at every corner.
 
-Run: `.ci/run` (`make test`) on a clean clone of commit 8c64530 ("System testbench breaks its time grids every 0.5 us and has a 60-minute time-out"), with shared/ beside it and an empty HOME, 2026-12-24. It took 62 min 6 s on 8 cores, of which the astmic configuration's testbenches took 44.7 min and its four planted faults 13.4 min. Its slowest testbench was system at slow_cold (1,862 s, against 799 s and 771 s at the other corners), within the 60-minute time-out that the configuration gives it (design note on the system testbench's run time). Every operating point was a true DC solution (no transient-fallback note), the five planted faults (four in astmic, one in dda) were caught, the figure-of-merit goal was met, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml, signoff/idac.toml and signoff/vsw.toml. "not run" means that the row runs at one corner only, or once for the logic, the flow, the antenna deck and the layout rules. The crossings of the operating ranges are recorded in doc/crossings.md (at commit b18edf9, before the switch supply and the mirror's degeneration, not run again since), and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md (at commit 54bf63b, with the degenerated and redrawn DDA).
+Run: `.ci/run` (`make test`) on a clean clone of commit 7d8d4a2 ("dac testbench gives its operating point 500 Newton iterations without added gmin"), with shared/ beside it and an empty HOME, 2026-12-25. It took 35 min 49 s on 8 cores, of which the astmic configuration's testbenches took 27.1 min and its four planted faults 6.8 min. Its slowest testbench was system at slow_cold (22 min 2 s, against 7 min 56 s and 7 min 20 s at the other corners), within the 60-minute time-out that the configuration gives it (design note on the system testbench's run time). Every operating point was a true DC solution (no transient-fallback note), the five planted faults (four in astmic, one in dda) were caught, the figure-of-merit goal was met, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml, signoff/idac.toml and signoff/vsw.toml. The four mismatch rows (offset_sigma, gain_mismatch, thd_bottom_mismatch, bias_ratio_mismatch) read other figures than in the run of commit 8c64530 (offset_sigma 0.514 mV there) with the same seeds: ngspice draws every device's mismatch from one seeded stream in netlist order, and the extracted current DAC, ahead of the DDA in the netlist, now holds eight more devices. "not run" means that the row runs at one corner only, or once for the logic, the flow, the antenna deck and the layout rules. The crossings of the operating ranges are recorded in doc/crossings.md (at commit b18edf9, before the switch supply and the mirror's degeneration, not run again since), and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md (at commit 54bf63b, with the degenerated and redrawn DDA).
 
 ## Pins
 
