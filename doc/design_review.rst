@@ -222,7 +222,7 @@ The plan was read against the specification before design work, and concrete cas
      - Drawn current DAC. A unit's active is 40.68 um long and the only ties stood at its two ends, so the middle 19 um of all 209 rows lay more than the 20 um of LU.b from a tie. The kit's deck passes an active once any part of it lies within 20 um of a tie, and sign-off's DRC passed the block.
      - Latch-up risk in the bias array; breaks the kit's rules.
      - Six ptap1 rows cross the column (below, above, and in four breaks past offsets 24 and 64), each break between two dummy rows and placed where it moves no centroid. No part of a unit is farther than 17.5 um from a tie.
-     - Project row ``layout_rule_errors`` (scripts/layout_rules.py reads LU.a and LU.b on each part of an active); signoff/idac.toml, SIGNOFF PASS at commit df85b10. The note on the current DAC's substrate ties.
+     - Project row ``layout_rule_errors`` (scripts/layout_rules.py reads LU.b on each part of an active); signoff/idac.toml, SIGNOFF PASS at commit df85b10. The note on the current DAC's substrate ties.
    * - DR52
      - Drawn switch supply. Each pair's upper rail (0.5 um wide) ran 0.21 um from the next pair's tie metal (0.6 um wide), under the 0.22 um of M1.e. The kit's deck reports no space between two wide lines, and sign-off's DRC passed the block.
      - Breaks the kit's rules.

@@ -1,9 +1,10 @@
-"""The latch-up and wide-metal spacing rules read in full on every drawn block; prints errors_CELL for each block
-and their sum, errors.
+"""The substrate-tie and wide-metal spacing rules read in full on every drawn block; prints errors_CELL for each
+block and their sum, errors.
 
-Sign-off runs the kit's DRC deck, and two of its readings are weaker than the rules' text in the kit's tables:
-- LU.a and LU.b drop an active as soon as any part of it lies within 20 um of a tie, while the rules bound the
-  space from every part of it. Here each part of the active that is farther than 20 um counts.
+Sign-off runs the kit's DRC decks, and two of their readings are weaker than the rules' text in the kit's tables:
+- LU.b drops an active as soon as any part of it lies within 20 um of a substrate tie, while the rule bounds the
+  space from every part of it. Here each part of the active that is farther than 20 um counts. (The kit's
+  n-well rule, LU.a, is read on each part already.)
 - M1.e, M1.f and Mn.e, Mn.f compare each metal with its own wide parts in a shielded separation check, which
   reports no space between two lines that are both wider than the rule's width. Here the space is read on the
   metal itself, and counts where one of its two edges lies on a part wider than the rule's width.
@@ -26,7 +27,6 @@ LAYERS = {"activ": (1, 0), "psd": (14, 0), "nsd_block": (7, 21), "nwell": (31, 0
 # each spacing rule: its name, the metal, and the keys of its space, its width and its parallel run
 SPACINGS = [("M1.e", "metal1", "M1_e", "M1_e_w", "M1_e_cr"), ("M1.f", "metal1", "M1_f", "M1_f_w", "M1_f_cr")]
 SPACINGS += [(f"M{n}.{rule}", f"metal{n}", f"Mn_{rule}", f"Mn_{rule}_w", f"Mn_{rule}_cr") for n in range(2, 6) for rule in "ef"]
-LATCHUP = [("LU.a", "LU_a"), ("LU.b", "LU_b")]
 
 
 class RuleError(LayoutError):
@@ -42,7 +42,7 @@ def rule_values(pdk_root):
         raise RuleError(f"{path}: no such technology file") from None
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise RuleError(f"{path}: no table of DRC rules ({error})") from None
-    keys = [key for _, key in LATCHUP] + [key for _, _, *keys in SPACINGS for key in keys]
+    keys = ["LU_b"] + [key for _, _, *keys in SPACINGS for key in keys]
     if missing := [key for key in keys if key not in table]:
         raise RuleError(f"{path}: no value for {', '.join(missing)}")
     try:
@@ -75,14 +75,13 @@ def violations(layout, top, values):
     at = lambda box: (round(box.center().x * layout.dbu, 3), round(box.center().y * layout.dbu, 3))
     found = {}
 
-    # the kit's derivations: p-well is all that is not n-well or blocked; an active is p+ under pSD
-    activ, psd, nwell = shapes("activ"), shapes("psd"), shapes("nwell")
-    pwell = (db.Region(top.bbox()) - shapes("pwell_block")) - nwell
+    # the kit's derivations: p-well is all that is not n-well or blocked; an active is p+ under pSD, and a
+    # substrate tie is p+ active in the p-well
+    activ, psd = shapes("activ"), shapes("psd")
+    pwell = (db.Region(top.bbox()) - shapes("pwell_block")) - shapes("nwell")
     nactiv, pactiv = activ - (psd + shapes("nsd_block")), activ & psd
-    for rule, key, devices, ties in (("LU.a", "LU_a", pactiv & nwell, nactiv & nwell),
-                                     ("LU.b", "LU_b", nactiv & pwell, pactiv & pwell)):
-        far = devices - ties.sized(round(values[key] * um))
-        found[rule] = sorted(at(polygon.bbox()) for polygon in far.each())
+    far = (nactiv & pwell) - (pactiv & pwell).sized(round(values["LU_b"] * um))
+    found["LU.b"] = sorted(at(polygon.bbox()) for polygon in far.each())
 
     for rule, metal, space, width, run in SPACINGS:
         lines = shapes(metal)

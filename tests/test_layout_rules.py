@@ -16,7 +16,7 @@ from drawn import LayoutError  # noqa: E402
 from layout_rules import RuleError  # noqa: E402
 
 # the values of the SG13G2 layout rules of the kit, sections 5.16 (Metal1), 5.17 (Metal(n)) and 7.2 (Latch-up)
-VALUES = {"LU_a": 20.0, "LU_b": 20.0, "M1_e": 0.22, "M1_e_w": 0.3, "M1_e_cr": 1.0, "M1_f": 0.6, "M1_f_w": 10.0,
+VALUES = {"LU_b": 20.0, "M1_e": 0.22, "M1_e_w": 0.3, "M1_e_cr": 1.0, "M1_f": 0.6, "M1_f_w": 10.0,
           "M1_f_cr": 10.0, "Mn_e": 0.24, "Mn_e_w": 0.39, "Mn_e_cr": 1.0, "Mn_f": 0.6, "Mn_f_w": 10.0, "Mn_f_cr": 10.0}
 
 
@@ -64,12 +64,11 @@ def test_lu_b_ties_at_both_ends_of_a_long_active():
     assert count(drawn(near), "LU.b") == 0
 
 
-def test_lu_a_in_an_n_well():
-    # a p+ active in an n-well with its n+ tie: the same reach, the other polarity
-    well = [("nwell", -3, -3, 40, 3), ("activ", 0, 0, 25.0, 0.3), ("psd", -0.03, -0.03, 25.03, 0.33),
-            ("activ", -1.28, -1, -0.5, 1.3)]
+def test_lu_b_leaves_out_the_n_well():
+    # a long n+ active inside an n-well is a well tie, not a device in the p-well, and the n-well rule is sign-off's
+    well = [("nwell", -3, -3, 40, 3), ("activ", 0, 0, 25.0, 0.3)]
     found = drawn(well)
-    assert count(found, "LU.a") == 1 and count(found, "LU.b") == 0
+    assert found["LU.b"] == [] and "LU.a" not in found
 
 
 # spacing beside wide metal
@@ -183,6 +182,7 @@ def test_rule_values_from_the_technology_file(tmp_path):
     ("{", "no table of DRC rules"),
     ({"rules": VALUES}, "no table of DRC rules"),
     ({"drc_rules": {key: value for key, value in VALUES.items() if key != "LU_b"}}, "no value for LU_b"),
+    ({"drc_rules": {key: value for key, value in VALUES.items() if key != "Mn_e_cr"}}, "no value for Mn_e_cr"),
     ({"drc_rules": VALUES | {"M1_e": "wide"}}, "not a number"),
 ])
 def test_bad_technology_file(tmp_path, table, message):

@@ -65,7 +65,7 @@ Figures are from the run named under the table. The transistor rows come from th
 | flow_slack_slow, flow_slack_fast (worst setup or hold slack, 5% derate) | 0 ns | 0.281 ns, 0.109 ns | not run | not run |
 | flow_period, flow_derate | 20 ns, 5% | 20 ns, 5% | not run | not run |
 | antenna_errors, the project's own (the kit's antenna deck, summed over every drawn block) | 0 | 0 | not run | not run |
-| layout_rule_errors, the project's own (LU.a, LU.b and the wide-metal spacings M1.e to M5.f read in full, summed over every drawn block) | 0 | 0 | not run | not run |
+| layout_rule_errors, the project's own (LU.b and the wide-metal spacings M1.e to M5.f read in full, summed over every drawn block) | 0 | 0 | not run | not run |
 
 The click of a code step from 15 to 0 is over its 10 mV budget at typical and fast_hot (in bold). The budget has no row, and the figure stands in signoff/pending with its cause, the feedback switches' channel charge that code 0 removes only through RF (the design note on the code-step click). The raw output peaks and the tone's move are in the datasheet.
 
@@ -127,4 +127,4 @@ In test mode a 4-bit counter steps the 16 codes on each rising edge of clk, and 
 
 `make chirp`, `make thd_record` and `make noise_record` fit the model at the three corners (through the model testbench) and run the records that are too long for CI, rewriting doc/chirp.md with doc/chirp.png, doc/model_thd.md and doc/model_noise.md. A corner's fit is made again only when a circuit, a drawn block, a model deck, the fit code, the model or the sign-off configuration has changed since its card was written. Each card names the commit it was fitted at (as `git describe --always --dirty` gives it), and each record names that commit beside its own. `make datasheet RUN="..."` rewrites doc/datasheet.md and its plots from the sign-off build in build/signoff/astmic (SHEET_BUILD names another), and RUN names the run that made that build.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, KLayout's Python module in $PYTHON_EXE, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which holds each row and part that isn't met or built yet, with its reason. Sign-off's DRC runs no antenna rules on the drawn blocks, reads LU.a and LU.b only on whole actives, and misses the space between two wide lines in M1.e to M5.f, so the project's antenna and layout_rules testbenches read those rules themselves and hold them to zero errors (the project rows antenna_errors and layout_rule_errors).
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, KLayout's Python module in $PYTHON_EXE, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which holds each row and part that isn't met or built yet, with its reason. Sign-off's DRC runs no antenna rules on the drawn blocks, reads LU.b only on whole actives, and misses the space between two wide lines in M1.e to M5.f, so the project's antenna and layout_rules testbenches read those rules themselves and hold them to zero errors (the project rows antenna_errors and layout_rule_errors).

@@ -114,7 +114,7 @@ The 15 switches stand in a column right of the bus channel, each with its source
 
 ## Results
 
-From `signoff run -j 2 signoff/idac.toml` on commit df85b10, which ended in SIGNOFF PASS, and on the same commit `python3 scripts/antenna_bench.py` (the kit's antenna deck flat on one thread on every drawn block) and `python3 scripts/layout_rules.py` (LU.a, LU.b and the wide-metal spacings read in full on every drawn block):
+From `signoff run -j 2 signoff/idac.toml` on commit df85b10, which ended in SIGNOFF PASS, and on the same commit `python3 scripts/antenna_bench.py` (the kit's antenna deck flat on one thread on every drawn block) and `python3 scripts/layout_rules.py` (LU.b and the wide-metal spacings read in full on every drawn block):
 
 | Item | Value |
 |---|---|

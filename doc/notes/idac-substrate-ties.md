@@ -14,4 +14,4 @@ Six ptap1 rows cross the whole column, each joined on Metal1 to the vss rail on 
 
 Each break has a dummy row on either side. The poly is one sheet a band, strapped to iref at both its ends. The breaks lie past offset 23 and short of 71, so they move no centroid, and layout/idac.py asserts every centroid in um. The schematic's Xdummy has 13 fingers, one for each dummy row. No part of a unit is now farther than 17.5 um from a tie. The cell is 163.7 x 158.5 um, and the note on the current DAC layout gives the geometry and the results.
 
-The command testbench layout_rules (scripts/layout_rules.py, the project row layout_rule_errors) reads LU.a and LU.b on each part of every drawn block's actives. On the layouts of commit 93a511e it reads these 209 errors.
+The command testbench layout_rules (scripts/layout_rules.py, the project row layout_rule_errors) reads LU.b on each part of every drawn block's actives. On the layouts of commit 93a511e it reads these 209 errors.
