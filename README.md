@@ -79,7 +79,7 @@ The drawn blocks pass their own configurations alone (each SIGNOFF PASS):
 
 The figures of both tables come from the run below. The datasheet gives the noise, NEF and figure of merit at every corner.
 
-Run: `.ci/run` (`make test`) on a clean clone of commit 7d8d4a2 ("dac testbench gives its operating point 500 Newton iterations without added gmin"), with shared/ beside it and an empty HOME, 2026-12-25. It took 35 min 49 s on 8 cores, of which the astmic configuration's testbenches took 27.1 min and its four planted faults 6.8 min. Its slowest testbench was system at slow_cold (22 min 2 s, against 7 min 56 s and 7 min 20 s at the other corners), within the 60-minute time-out that the configuration gives it (design note on the system testbench's run time). Every operating point was a true DC solution (no transient-fallback note), the five planted faults (four in astmic, one in dda) were caught, the figure-of-merit goal was met, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml, signoff/idac.toml and signoff/vsw.toml. The four mismatch rows (offset_sigma, gain_mismatch, thd_bottom_mismatch, bias_ratio_mismatch) read other figures than in the run of commit 8c64530 (offset_sigma 0.514 mV there) with the same seeds: ngspice draws every device's mismatch from one seeded stream in netlist order, and the extracted current DAC, ahead of the DDA in the netlist, now holds eight more devices. "not run" means that the row runs at one corner only, or once for the logic, the flow, the antenna deck and the layout rules. The crossings of the operating ranges are recorded in doc/crossings.md (at commit b18edf9, before the switch supply and the mirror's degeneration, not run again since), and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md (at commit 54bf63b, with the degenerated and redrawn DDA).
+Run: `.ci/run` (`make test`) on a clean clone of commit 8fbe0bc ("Layout-rule testbench reads LU.b alone of the latch-up rules, since the kit's deck already reads LU.a on each part of an active"), with shared/ beside it and an empty HOME, 2026-12-25. It took 62 min 29 s on 8 cores, but for its first 37 minutes a second CI run, left running, shared the machine. The run of commit 7d8d4a2 the same day, alone on the machine, read the same figures in every row and took 35 min 49 s, of which the astmic configuration's testbenches took 27.1 min and its four planted faults 6.8 min. Its slowest testbench was system at slow_cold (22 min 2 s, against 7 min 56 s and 7 min 20 s at the other corners), within the 60-minute time-out that the configuration gives it (design note on the system testbench's run time); in the run of 8fbe0bc it took 41 min 52 s. Every operating point was a true DC solution (no transient-fallback note), the five planted faults (four in astmic, one in dda) were caught, the figure-of-merit goal was met, and `signoff run` ended SIGNOFF PASS on signoff/astmic.toml, signoff/dda.toml, signoff/idac.toml and signoff/vsw.toml. The four mismatch rows (offset_sigma, gain_mismatch, thd_bottom_mismatch, bias_ratio_mismatch) read other figures than in the run of commit 8c64530 (offset_sigma 0.514 mV there) with the same seeds: ngspice draws every device's mismatch from one seeded stream in netlist order, and the extracted current DAC, ahead of the DDA in the netlist, now holds eight more devices. "not run" means that the row runs at one corner only, or once for the logic, the flow, the antenna deck and the layout rules. The crossings of the operating ranges are recorded in doc/crossings.md (at commit b18edf9, before the switch supply and the mirror's degeneration, not run again since), and the model's chirp, THD and noise records in doc/chirp.md, doc/model_thd.md and doc/model_noise.md (at commit 54bf63b, with the degenerated and redrawn DDA).
 
 ## Pins
 
